@@ -1,0 +1,78 @@
+* Bootstrapped switch settling and device stress
+
+* SUPPLY AND CLOCKS
+Vdd vdd 0 {vdd}
+Vck ckd 0 pulse(0 {vdd} 195.3n 1n 1n 189n 390.625n)
+Vckb ckbd 0 pulse({vdd} 0 195.3n 1n 1n 189n 390.625n)
+Rck ckd ck 100
+Rckb ckbd ckb 100
+
+* INPUT STEPS BETWEEN SAMPLES
+Vin ind 0 pwl(0 0.6 400n 0.6 401n 1.2 790n 1.2 791n 0.6 1180n 0.6 1181n 1.2)
+Rin ind in 50
+
+* SAMPLING CAPACITOR
+Xdut in out ck ckb vdd 0 bootsw
+Cs out 0 2p
+
+.control
+set num_threads=1
+tran 0.1n 1560n
+
+* settling 150 ns after the switch closes on each step
+meas tran vup find v(out) at=1518n
+meas tran vdown find v(out) at=1127n
+let up = abs(vup - 1.2)/0.6*100
+let down = abs(vdown - 0.6)/0.6*100
+echo settle_pct = $&up
+echo settle_pct = $&down
+
+* boosted gate over the input, late in the on phase
+let boost = v(xdut.g) - v(in)
+meas tran boost_v avg boost from=1500n to=1540n
+echo boost_v = $&boost_v
+
+* worst terminal-to-terminal voltage per device
+define pair(u1,u2) (u1+u2+abs(u1-u2))/2
+define top(u1,u2,u3) vecmax(pair(pair(abs(u1),abs(u2)),abs(u3)))
+let g = v(xdut.g)
+let cp = v(xdut.cp)
+let cn = v(xdut.cn)
+let x = v(xdut.x)
+let z = v(xdut.z)
+let worst = top(g - v(out), g - v(in), v(in) - v(out))
+echo vmax_ms = $&worst
+let worst = top(v(ckb) - 0, v(ckb) - cn, cn - 0)
+echo vmax_mc = $&worst
+let worst = top(g - cp, g - v(vdd), v(vdd) - cp)
+echo vmax_mp = $&worst
+let worst = top(v(vdd) - x, v(vdd) - g, g - x)
+echo vmax_mk = $&worst
+let worst = top(v(ckb) - 0, v(ckb) - x, x - 0)
+echo vmax_md = $&worst
+let worst = top(v(ck) - v(vdd), v(ck) - z, z - v(vdd))
+echo vmax_mu = $&worst
+let worst = top(z - cp, z - g, g - cp)
+echo vmax_mt = $&worst
+let worst = top(g - v(in), g - cn, cn - v(in))
+echo vmax_mb = $&worst
+let worst = top(v(ck) - cn, v(ck) - z, z - cn)
+echo vmax_my = $&worst
+let worst = top(g - cn, g - z, z - cn)
+echo vmax_mz = $&worst
+let worst = vecmax(abs(cp - cn))
+echo vmax_cb = $&worst
+
+* junctions and the well of the boosted devices, against the substrate
+let vg = vecmax(g)
+let vcp = vecmax(cp)
+echo gate_max_v = $&vg
+echo well_max_v = $&vcp
+
+* supply current of the switch alone
+meas tran idd avg i(vdd) from=390.625n to=1562.5n
+let idd_ua = -idd*1e6
+echo idd_ua = $&idd_ua
+.endc
+
+.end

@@ -1,0 +1,140 @@
+Clock generator non-overlap and early-phase lead
+
+.param period=390.625n
+
+* SUPPLIES AND CLOCK
+Vdd vdd 0 {vdd}
+Vdc vdd vddc 0
+Vdq vdd vddq 0
+Vclk clks 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+Rclk clks clk 500
+Vshort shorts 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
+Rshort shorts short 1k
+
+* QUANTIZER INPUT
+* The input changes sign every cycle, so D toggles and FD and FN take turns.
+Vdiff diff 0 pulse(-20m 20m {1.25*period} 1n 1n {period-1n} {2*period})
+Bp outp 0 v={vcm}+v(diff)/2
+Bn outn 0 v={vcm}-v(diff)/2
+Rop outp inp 3k
+Ron outn inn 3k
+Chp inp 0 2p
+Chn inn 0 2p
+
+* DEVICES UNDER TEST
+Xq inp inn clkq d db vddq 0 quant
+Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vddc 0 clkgen
+
+* LOADS
+Cp1e p1e 0 0.3p
+Cp1eb p1eb 0 0.3p
+Cp2e p2e 0 0.3p
+Cp2eb p2eb 0 0.3p
+Cp1 p1 0 0.2p
+Cp1b p1b 0 0.2p
+Cp2 p2 0 0.2p
+Cp2b p2b 0 0.2p
+Csi si 0 0.15p
+Csib sib 0 0.15p
+Css ss 0 0.15p
+Cssb ssb 0 0.15p
+Cfd fd 0 0.15p
+Cfdb fdb 0 0.15p
+Cfn fn 0 0.15p
+Cfnb fnb 0 0.15p
+Cclkq clkq 0 10f
+Cd d 0 10f
+Cdb db 0 10f
+
+.ic v(d)=0 v(db)={vdd}
+
+.tran 0.1n {3.8*period}
+.save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb) v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) i(vdc) i(vdq)
+
+.control
+set num_threads=1
+run
+let half = vecmax(v(vdd))/2
+let period = 390.625e-9
+
+* EDGES AFTER EACH CLOCK EDGE
+* Phase 1 ends at 2 and 3 periods (SI, then SS), phase 2 at 2.5 and 3.5 (FD, then FN).
+* Each time starts at a value that spoils the figure, because a failed meas leaves it as it was.
+foreach edge 2 2.5 3 3.5
+  if $edge = 2
+    set offfall = ( p1 p1e si p1b p1eb sib )
+    set onrise = ( p2 p2e fd p2b p2eb fdb )
+  end
+  if $edge = 2.5
+    set offfall = ( p2 p2e fd p2b p2eb fdb )
+    set onrise = ( p1 p1e ss p1b p1eb ssb )
+  end
+  if $edge = 3
+    set offfall = ( p1 p1e ss p1b p1eb ssb )
+    set onrise = ( p2 p2e fn p2b p2eb fnb )
+  end
+  if $edge = 3.5
+    set offfall = ( p2 p2e fn p2b p2eb fnb )
+    set onrise = ( p1 p1e ss p1b p1eb ssb )
+  end
+  let window = $edge*period - 10e-9
+  let count = 0
+  let lastoff = 0
+  let firston = 1
+  foreach s $offfall
+    let t = 1
+    if count < 3
+      meas tran t when v($s)=$&half fall=1 td=$&window
+    else
+      meas tran t when v($s)=$&half rise=1 td=$&window
+    end
+    if count = 0
+      let late = t
+    end
+    if count = 1
+      let early = t
+    end
+    if count = 3
+      let lateb = t
+    end
+    if count = 4
+      let earlyb = t
+    end
+    if t > lastoff
+      let lastoff = t
+    end
+    let count = count + 1
+  end
+  let count = 0
+  foreach s $onrise
+    let t = -1
+    if count < 3
+      meas tran t when v($s)=$&half rise=1 td=$&window
+    else
+      meas tran t when v($s)=$&half fall=1 td=$&window
+    end
+    if t < firston
+      let firston = t
+    end
+    let count = count + 1
+  end
+  let gap = (firston - lastoff)*1e9
+  let lead = (late - early)*1e9
+  let leadb = (lateb - earlyb)*1e9
+  echo "nonoverlap_ns = $&gap"
+  echo "lead_ns = $&lead"
+  echo "lead_ns = $&leadb"
+end
+
+* SUPPLY CURRENT OVER TWO CYCLES
+let start = period
+let stop = 3*period
+meas tran iclk avg i(vdc) from=$&start to=$&stop
+meas tran iquant avg i(vdq) from=$&start to=$&stop
+let clkgen_ua = iclk*1e6
+let quant_ua = iquant*1e6
+echo "clkgen_ua = $&clkgen_ua"
+echo "quant_ua = $&quant_ua"
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* Second integrator: ota2 with Cs2a = Cs2b = 0.25 pF and Ci2 = 2 pF per side
+.subckt int2 INP INN OUTP OUTN VREFP VREFN VCM
++ P1 P1B P1E P1EB P2 P2B P2E P2EB FD FDB FN FNB
++ VBN VBNC VBP VBPC VDD VSS
+
+* SAMPLING OF INT1
+XSAP INP BAP P1 P1B VDD VSS bootsw
+XSAN INN BAN P1 P1B VDD VSS bootsw
+XSBP INP BBP P1 P1B VDD VSS bootsw
+XSBN INN BBN P1 P1B VDD VSS bootsw
+
+* CS2A SHORT
+* Both plates return to the mean of int1's outputs, 0.9 V, so no common-mode charge moves.
+XSHORT BAP BAN P2 P2B VDD VSS bootsw
+
+* CS2B REFERENCE SWITCHES
+XMRPP BBP FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 kohm, 0.15 ns with 0.25 pF
+XMRPN BBP FN VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.6 kohm
+XMRNP BBN FNB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror of XMRPP
+XMRNN BBN FD VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror of XMRPN
+
+* SAMPLING CAPACITORS
+XCAP TOPP BAP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF, a2 - b2 = 0.125
+XCAN TOPN BAN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF
+XCBP TOPP BBP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF, b2 = 0.125
+XCBN TOPN BBN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF
+
+* TOP PLATES
+XMTCP TOPP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI, 2.3 kohm, 1.2 ns
+XMTCN TOPN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI
+XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node
+XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node
+
+* INTEGRATING CAPACITORS
+XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+
+* AMPLIFIER
+XOTA SUMN SUMP OUTP OUTN CMFB CMFB VCM P1 P1B P2 P2B VBN VBNC VBP VBPC VDD VSS ota2
+
+* WIRE LOAD ESTIMATES
+CWSP SUMP VSS 30f
+CWSN SUMN VSS 30f
+CWTP TOPP VSS 30f
+CWTN TOPN VSS 30f
+CWAP BAP VSS 20f
+CWAN BAN VSS 20f
+CWBP BBP VSS 20f
+CWBN BBN VSS 20f
+CWOP OUTP VSS 50f
+CWON OUTN VSS 50f
+.ends int2

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, and again later by reading the plan
+and the specification. Each finding below is a case that failed the plan, with its fix and the
+bench or run that covers it. A run that does not exist yet is marked as coming later, and its
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A NAND latch on the dual strong-arm outputs gives D = DB = 1 in reset, which is phase 2,
+       so VREFP shorts to VREFN on every bottom plate.
+     - NOR latch after the comparator. clkgen gates the reference switches with phase 2, D and
+       not DB, so an invalid state closes no switch.
+     - ``quant_delay`` stops with an error when D and DB are both high. ``dsm_dc`` at every
+       corner.
+   * - DR2
+     - serious
+     - A 1.8 V transmission gate passing 0.9 V does not conduct at ss_cold.
+     - Summing nodes at VCMI = VREFP with PMOS switches, bootstrapped switches for the input,
+       int2's sampling and the plate shorts.
+     - ``make switches`` (on-resistance at ss_cold, recorded in the switch note). ``dsm_dc`` at
+       ss_cold.
+   * - DR3
+     - serious
+     - One OTA for both integrators reaches about 24 degrees in int2's hold phase.
+     - Separate ota1 and ota2, ota2 at about a third of the current. Both phase networks are
+       tested.
+     - ``int1_loop`` and ``int2_loop`` print both margins once for each phase.
+   * - DR4
+     - serious
+     - In an AC deck the summing nodes and CMO see only capacitors, so the DC point is
+       arbitrary and a margin read at a rail looks good.
+     - Bench-only inductors hold the DC point and the bench checks it.
+     - ``int1_loop`` and ``int2_loop`` stop with an error beyond 20 mV of 0.9 V at the outputs
+       or 1.2 V at the summing nodes.
+   * - DR5
+     - serious
+     - A 125 mV trim voltage gives 0.58 mV to 0.62 mV steps, and a keep-or-clear search leaves up
+       to one step, 1.15 mV at ff_hot.
+     - Trim voltage of about 108 mV, a seventh count that rounds the search, and OTA offset
+       within 10 mV at 3 sigma.
+     - Trim bench and ``cal_sim`` (coming later). ``offset_trimmed`` at three corners.
+   * - DR6
+     - serious
+     - A 5 uV flicker line needs input devices large enough to break the 180 ns settling
+       window.
+     - Flicker line of 8 uV with about 250 um2 a device, 2.0 pF summing-node budget.
+     - The model takes ota1's ``.noise`` at each corner (coming later). ``sndr`` at every corner.
+   * - DR7
+     - serious
+     - The output kicks the wrong way at the start of phase 2, so ota1 travels 0.52 V, and a
+       59 degree cell settles in 182 ns to 199 ns.
+     - Design for 18 MHz and 65 degrees with the slew budget over 0.52 V.
+     - ``int1_settle`` presets int1 to its swing limit and applies the largest step of each
+       sign.
+   * - DR8
+     - minor
+     - The settling bench without the trim array is about 15% too fast.
+     - The settling bench holds trimdac at code 63.
+     - ``int1_settle``.
+   * - DR9
+     - minor
+     - With a2 = 0.5 int2 passes its swing at -1 dBFS, and above 0.8 FS DC it runs away.
+     - a2 = 0.25, b2 = 0.125, largest specified input 0.8 FS.
+     - A model sweep of DC input to full scale (coming later with the model).
+   * - DR10
+     - minor
+     - Trim top plates on the summing nodes give back in phase 1 the charge of phase 2.
+     - Trim top plates on Cs1's top plates. The kT/C of the array is in the noise budget.
+     - The trim bench checks codes 0 and 63 (coming later).
+   * - DR11
+     - serious
+     - Cs2's bottom plates returning to VREFN push common-mode charge into int2 and lift its
+       summing nodes about 0.3 V.
+     - Every bottom-plate pair returns to levels whose mean is 0.9 V. int2 has Cs2a (shorted)
+       and Cs2b (reference).
+     - ``dsm_dc`` prints the summing-node and output common modes at every corner.
+   * - R2.1
+     - serious
+     - The settling row is judged in the schematic configuration. A schematic int1 at 0.06%
+       passes even if extracted wiring makes it 0.2%.
+     - int1 gets its own configuration of kind analog with ``int1_settle`` on the extracted
+       netlist at ss_cold and the 0.1% limit. Until it passes, the drawn int1 and its
+       extracted run stand in the pending list.
+     - ``signoff/int1.toml`` (coming with the layout). Pending key ``int1_layout``.
