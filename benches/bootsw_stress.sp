@@ -1,4 +1,4 @@
-* Bootstrapped switch settling and device stress
+Bootstrapped switch settling and device stress
 
 * SUPPLY AND CLOCKS
 Vdd vdd 0 {vdd}
@@ -40,28 +40,40 @@ let cp = v(xdut.cp)
 let cn = v(xdut.cn)
 let x = v(xdut.x)
 let z = v(xdut.z)
-let worst = top(g - v(out), g - v(in), v(in) - v(out))
-echo vmax_ms = $&worst
-let worst = top(v(ckb) - 0, v(ckb) - cn, cn - 0)
-echo vmax_mc = $&worst
-let worst = top(g - cp, g - v(vdd), v(vdd) - cp)
-echo vmax_mp = $&worst
-let worst = top(v(vdd) - x, v(vdd) - g, g - x)
-echo vmax_mk = $&worst
-let worst = top(v(ckb) - 0, v(ckb) - x, x - 0)
-echo vmax_md = $&worst
-let worst = top(v(ck) - v(vdd), v(ck) - z, z - v(vdd))
-echo vmax_mu = $&worst
-let worst = top(z - cp, z - g, g - cp)
-echo vmax_mt = $&worst
-let worst = top(g - v(in), g - cn, cn - v(in))
-echo vmax_mb = $&worst
-let worst = top(v(ck) - cn, v(ck) - z, z - cn)
-echo vmax_my = $&worst
-let worst = top(g - cn, g - z, z - cn)
-echo vmax_mz = $&worst
-let worst = vecmax(abs(cp - cn))
-echo vmax_cb = $&worst
+let vmax_ms = top(g - v(out), g - v(in), v(in) - v(out))
+echo vmax_ms = $&vmax_ms
+let vmax_mc = top(v(ckb) - 0, v(ckb) - cn, cn - 0)
+echo vmax_mc = $&vmax_mc
+let vmax_mp = top(g - cp, g - v(vdd), v(vdd) - cp)
+echo vmax_mp = $&vmax_mp
+let vmax_mk = top(v(vdd) - x, v(vdd) - g, g - x)
+echo vmax_mk = $&vmax_mk
+let vmax_md = top(v(ckb) - 0, v(ckb) - x, x - 0)
+echo vmax_md = $&vmax_md
+let vmax_mu = top(v(ck) - v(vdd), v(ck) - z, z - v(vdd))
+echo vmax_mu = $&vmax_mu
+let vmax_mt = top(z - cp, z - g, g - cp)
+echo vmax_mt = $&vmax_mt
+let vmax_mb = top(g - v(in), g - cn, cn - v(in))
+echo vmax_mb = $&vmax_mb
+let vmax_my = top(v(ck) - cn, v(ck) - z, z - cn)
+echo vmax_my = $&vmax_my
+let vmax_mz = top(g - cn, g - z, z - cn)
+echo vmax_mz = $&vmax_mz
+let vmax_cb = vecmax(abs(cp - cn))
+echo vmax_cb = $&vmax_cb
+
+* LIMIT
+* 1.98 V, the top of the supply range, plus 0.1 V for edges
+let limit = 2.08
+let over = 0
+foreach device ms mc mp mk md mu mt mb my mz cb
+  if vmax_$device gt limit
+    let over = over + 1
+    echo "error: $device over $&limit V"
+  end
+end
+echo stress_over = $&over
 
 * junctions and the well of the boosted devices, against the substrate
 let vg = vecmax(g)

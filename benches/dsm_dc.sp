@@ -47,30 +47,9 @@ save v(dout) i(vdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.o1p) v(xdut.o1n
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.o2p) v(xdut.o2n)
 tran 1n 89.5u
 
-* ONES OVER CYCLES 33 TO 224
 let period = 390.625n
 let tfirst = 2u + 32*period
 let tlast = 2u + 224*period
-let vhalf = 0.5*v(vdd)[0]
-let ones = 0
-let count = 0
-let cycle = 33
-while cycle le 224
-  let tsample = 2u + (cycle - 0.25)*period
-  let dk = -1
-  meas tran dk find v(dout) at=$&tsample
-  if dk lt 0
-    echo "error: the sample of cycle $&cycle did not run"
-    quit 1
-  end
-  if dk gt vhalf
-    let ones = ones + 1
-  end
-  let count = count + 1
-  let cycle = cycle + 1
-end
-let density = ones/count
-echo "ones = $&density"
 
 * SUPPLY CURRENT
 meas tran iavg avg i(vdd) from=$&tfirst to=$&tlast
@@ -90,5 +69,27 @@ echo "sum1_cm_v = $&sum1_cm"
 echo "out1_cm_v = $&out1_cm"
 echo "sum2_cm_v = $&sum2_cm"
 echo "out2_cm_v = $&out2_cm"
+
+* ONES OVER CYCLES 33 TO 224
+* DOUT is read late in phase 2, a quarter period before the next decision.
+let vhalf = 0.5*{vdd}
+linearize v(dout)
+let ones = 0
+let count = 0
+let cycle = 33
+while cycle le 224
+  let index = floor((2u + (cycle - 0.25)*period)/1n + 0.5)
+  if v(dout)[index] gt vhalf
+    let ones = ones + 1
+  end
+  let count = count + 1
+  let cycle = cycle + 1
+end
+if count ne 192
+  echo "error: $&count samples of DOUT instead of 192"
+  quit 1
+end
+let density = ones/count
+echo "ones = $&density"
 .endc
 .end

@@ -1,156 +1,281 @@
-int1 loop gain of ota1, phase 1 and phase 2 networks, Tian probes
+int1 loop gain of ota1 in its phase 1 and phase 2 networks, Tian probes
 
-* SUPPLIES AND REFERENCES
+* SUPPLY
 VDD vdd 0 {vdd}
-VSS vss 0 0
-VCM vcm_s 0 {vcm}
-RCM vcm_s vcm 10
-VREFP vrefp_s 0 {vrefp}
-RREFP vrefp_s vrefp 10
-VREFN vrefn_s 0 {vrefn}
-RREFN vrefn_s vrefn 10
-VCMI vcmi_s 0 {vrefp}
-RCMI vcmi_s vcmi 10
-VIN vin_s 0 {vcm}
-RIN vin_s vin 50
-* bootstrapped switches are stand-ins held at VDD above their input
-VBOOT vboot 0 {vdd+vcm}
 
-* BIAS, ONE GENERATOR A NETWORK
-IBA vdd ibiasa {ibias}
-XBA ibiasa vbna vbnca vbpa vbpca vdd vss bias
-IBB vdd ibiasb {ibias}
-XBB ibiasb vbnb vbncb vbpb vbpcb vdd vss bias
+* PHASE 1 NETWORK (sampling, int1 output on int2's sampling caps)
+VCMA vcmas 0 {vcm}
+RCMA vcmas vcma 10
+VRPA vrpas 0 {vrefp}
+RRPA vrpas vrpa 10
+VRNA vrnas 0 {vrefn}
+RRNA vrnas vrna 10
+VINA vinas 0 {vcm}
+RINPA vinas vinpa 50
+RINNA vinas vinna 50
 
-* PHASE 1 NETWORK (P1 high)
-XOA gpa gna oap oan cmoa cmia vcm vdd vss vss vdd vbna vbnca vbpa vbpca vdd vss ota1
+IBA vdd iba {ibias}
+XBA iba vbna vbnca vbpa vbpca vdd 0 bias
 
-* differential probes, driven antisymmetrically
-VDPA sap gna DC 0 AC 0
-IDPA 0 gna DC 0 AC 0
-VDNA san gpa DC 0 AC 0 180
-IDNA 0 gpa DC 0 AC 0 180
-* common-mode probe
-VCA cmoa cmia DC 0 AC 0
-ICA 0 cmia DC 0 AC 0
+* P1 = VDD, P1B = 0, P2 = 0, P2B = VDD
+XOTAA gna gpa opa ona cmoa cmia vcma vdd 0 0 vdd vbna vbnca vbpa vbpca vdd 0 ota1
 
-XCIPA oap sap sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCINA oan san sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-CWSPA sap 0 150f
-CWSNA san 0 150f
+* differential probe, antisymmetric, between summing node and gate
+VTPA gpa spa DC 0 AC 0
+ITPA 0 gpa DC 0 AC 0
+VTNA gna sna DC 0 AC 0 180
+ITNA 0 gna DC 0 AC 0 180
+* common-mode probe between CMO and CMI
+VTCA cmia cmoa DC 0 AC 0
+ITCA 0 cmia DC 0 AC 0
 
-* Cs1 top plates on VCMI, summing-node switches open
-XTSPA tpa 0 vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSPB tpa vdd sap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSNA tna 0 vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSNB tna vdd san vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCSPA bpa tpa sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSNA bna tna sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCTPA tpa vrefp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-XCTNA tna vrefp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-CWTPA tpa 0 100f
-CWTNA tna 0 100f
+* integrating caps
+XCIPA spa opa sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+XCINA sna ona sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+CWSPA spa 0 60f
+CWSNA sna 0 60f
+CWOPA opa 0 100f
+CWONA ona 0 100f
 
-* Cs1 bottom plates on the input, reference switches open
-XBSPA bpa vboot vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBSNA bna vboot vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRPPA bpa vdd vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRNPA bpa 0 vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRPNA bna vdd vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRNNA bna 0 vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Cs1 top plates on VCMI, off the summing nodes
+XMTSPA tpa vdd spa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTSNA tna vdd sna vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTCPA tpa 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTCNA tna 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCSPA tpa bpa sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCSNA tna bna sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* trim array, 63 units of 9.25 fF a side
+XCTPA tpa vrpa sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+XCTNA tna vrpa sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+CWTPA tpa 0 80f
+CWTNA tna 0 80f
 
-* outputs sampled by int2 (Cs2a + Cs2b, top plates on VCMI)
-XOSPA oap vboot c2pa vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOSNA oan vboot c2na vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XC2PA c2pa t2pa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XC2NA c2na t2na sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XT2PA t2pa 0 vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2NA t2na 0 vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-CWOPA oap 0 30f
-CWONA oan 0 30f
+* Cs1 bottom plates on the input through bootsw (300 ohm on, 2 fF off)
+RSIPA bpa vinpa 300
+RSINA bna vinna 300
+CSHA bpa bna 2f
+XMRPPA bpa vdd vrpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRPNA bpa 0 vrna 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRNPA bna vdd vrpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRNNA bna 0 vrna 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWBPA bpa 0 80f
+CWBNA bna 0 80f
 
-* dc point: output to summing node with the VCMI - VCM step, and the CMFB's own dc relation
-LDPA oap ldpa 1e6
-VLPA sap ldpa {vrefp-vcm}
-LDNA oan ldna 1e6
-VLNA san ldna {vrefp-vcm}
-LCPA oap lcma 1e6
-LCNA oan lcma 1e6
-VSHA lsha lcma -0.1
-LSHA lsha cmoa 1e6
+* int2 samples the outputs onto Cs2a and Cs2b, top plates on VCMI
+RSAPA opa bapa 300
+RSBPA opa bbpa 300
+RSANA ona bana 300
+RSBNA ona bbna 300
+XCAPA t2pa bapa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCBPA t2pa bbpa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCANA t2na bana sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCBNA t2na bbna sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XMT2PA t2pa 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT2NA t2na 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CWT2PA t2pa 0 30f
+CWT2NA t2na 0 30f
+CWAPA bapa 0 20f
+CWANA bana 0 20f
+CWBBPA bbpa 0 20f
+CWBBNA bbna 0 20f
 
-* PHASE 2 NETWORK (P2 high)
-XOB gpb gnb obp obn cmob cmib vcm vss vdd vdd vss vbnb vbncb vbpb vbpcb vdd vss ota1
+* DC POINT, PHASE 1
+* Inductors close the loops at DC only. Outputs to summing nodes carry the VCMI - VCM step, and CMO
+* takes the output mean shifted by VBN - VCM, the level that the refresh caps hold in steady state.
+LDPA opa ldpa 1e9
+VDPA spa ldpa {vrefp-vcm}
+LDNA ona ldna 1e9
+VDNA sna ldna {vrefp-vcm}
+LCPA opa lcma 1e9
+LCNA ona lcma 1e9
+ECMA lsha lcma vbna vcma 1
+LSHA lsha cmoa 1e9
 
-VDPB sbp gnb DC 0 AC 0
-IDPB 0 gnb DC 0 AC 0
-VDNB sbn gpb DC 0 AC 0 180
-IDNB 0 gpb DC 0 AC 0 180
-VCB cmob cmib DC 0 AC 0
-ICB 0 cmib DC 0 AC 0
+* PHASE 2 NETWORK (integrating, D = 1)
+VCMB vcmbs 0 {vcm}
+RCMB vcmbs vcmb 10
+VRPB vrpbs 0 {vrefp}
+RRPB vrpbs vrpb 10
+VRNB vrnbs 0 {vrefn}
+RRNB vrnbs vrnb 10
+VINB vinbs 0 {vcm}
+RINPB vinbs vinpb 50
+RINNB vinbs vinnb 50
 
-XCIPB obp sbp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCINB obn sbn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-CWSPB sbp 0 150f
-CWSNB sbn 0 150f
+IBB vdd ibb {ibias}
+XBB ibb vbnb vbncb vbpb vbpcb vdd 0 bias
 
-* Cs1 top plates on the summing nodes
-XTSPC tpb vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSPD tpb 0 sbp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSNC tnb vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTSND tnb 0 sbn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCSPB bpb tpb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSNB bnb tnb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCTPB tpb vrefp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-XCTNB tnb vrefp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-CWTPB tpb 0 100f
-CWTNB tnb 0 100f
+* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0
+XOTAB gnb gpb opb onb cmob cmib vcmb 0 vdd vdd 0 vbnb vbncb vbpb vbpcb vdd 0 ota1
 
-* bottom plates on the references (D = 1), input switches open
-XBSPB bpb 0 vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBSNB bnb 0 vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRPPB bpb 0 vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRNPB bpb 0 vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRPNB bnb vdd vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRNNB bnb vdd vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+VTPB gpb spb DC 0 AC 0
+ITPB 0 gpb DC 0 AC 0
+VTNB gnb snb DC 0 AC 0 180
+ITNB 0 gnb DC 0 AC 0 180
+VTCB cmib cmob DC 0 AC 0
+ITCB 0 cmib DC 0 AC 0
+
+XCIPB spb opb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+XCINB snb onb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+CWSPB spb 0 60f
+CWSNB snb 0 60f
+CWOPB opb 0 100f
+CWONB onb 0 100f
+
+* Cs1 and trim top plates on the summing nodes
+XMTSPB tpb 0 spb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTSNB tnb 0 snb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTCPB tpb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTCNB tnb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCSPB tpb bpb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCSNB tnb bnb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCTPB tpb vrpb sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+XCTNB tnb vrpb sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+CWTPB tpb 0 80f
+CWTNB tnb 0 80f
+
+* bottom plates on the references, P plate to VREFP, N plate to VREFN
+CSIPB bpb vinpb 2f
+CSINB bnb vinnb 2f
+CSHB bpb bnb 2f
+XMRPPB bpb 0 vrpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRPNB bpb 0 vrnb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRNPB bnb vdd vrpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRNNB bnb vdd vrnb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWBPB bpb 0 80f
+CWBNB bnb 0 80f
 
 * int2's sampling switches open
-XOSPB obp 0 c2pb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XOSNB obn 0 c2nb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XC2PB c2pb vcmi sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XC2NB c2nb vcmi sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-CWOPB obp 0 30f
-CWONB obn 0 30f
+CSOPB opb 0 4f
+CSONB onb 0 4f
 
-LDPB obp ldpb 1e6
-VLPB sbp ldpb {vrefp-vcm}
-LDNB obn ldnb 1e6
-VLNB sbn ldnb {vrefp-vcm}
-LCPB obp lcmb 1e6
-LCNB obn lcmb 1e6
-VSHB lshb lcmb -0.1
-LSHB lshb cmob 1e6
+* DC POINT, PHASE 2
+LDPB opb ldpb 1e9
+VDPB spb ldpb {vrefp-vcm}
+LDNB onb ldnb 1e9
+VDNB snb ldnb {vrefp-vcm}
+LCPB opb lcmb 1e9
+LCNB onb lcmb 1e9
+ECMB lshb lcmb vbnb vcmb 1
+LSHB lshb cmob 1e9
 
 .control
 set num_threads=1
+save vcmas vrpas opa ona spa sna gpa gna cmoa cmia opb onb spb snb gpb gnb cmob cmib vtpa#branch vtna#branch vtca#branch vtpb#branch vtnb#branch vtcb#branch
 
-* CMFB DC RELATION
-* The sense caps hold VCM - VBN in steady state, so CMO sits at the output common mode minus that step.
+* DC CHECK
 op
-let sha = v(vbna) - v(vcm)
-let shb = v(vbnb) - v(vcm)
-alter vsha dc = $&sha
-alter vshb dc = $&shb
-op
-let cma = (v(oap) + v(oan))/2 - v(vcm)
-let cmb = (v(obp) + v(obn))/2 - v(vcm)
-let sumerr = vecmax(abs(vector(4)))
-let sums = abs(v(sap) - v(vcmi))
-let sumerr = max(sums, abs(v(san) - v(vcmi)))
-let sumerr = max(sumerr, abs(v(sbp) - v(vcmi)))
-let sumerr = max(sumerr, abs(v(sbn) - v(vcmi)))
-let cmerr = max(abs(cma), abs(cmb))
-echo "vout_cm_p1_mv = $&cma"
-print cma cmb sumerr
+let vcm0 = v(vcmas)
+let vcmi0 = v(vrpas)
+let cmerr = max(abs((v(opa)+v(ona))/2 - vcm0), abs((v(opb)+v(onb))/2 - vcm0))
+let sumerr = max(max(abs(v(spa) - vcmi0), abs(v(sna) - vcmi0)), max(abs(v(spb) - vcmi0), abs(v(snb) - vcmi0)))
+let cma = (v(opa)+v(ona))/2
+let cmb = (v(opb)+v(onb))/2
+echo "dc: output cm $&cma V (phase 1), $&cmb V (phase 2), worst summing node error $&sumerr V"
+if cmerr > 0.02
+  echo "error: output common mode off 0.9 V by $&cmerr V"
+  quit 1
+end
+if sumerr > 0.02
+  echo "error: summing node off 1.2 V by $&sumerr V"
+  quit 1
+end
+
+* TIAN RUNS
+* Voltage then current injection, differential probes first, then the CM probes.
+alter @vtpa[acmag] = 1
+alter @vtna[acmag] = 1
+alter @vtpb[acmag] = 1
+alter @vtnb[acmag] = 1
+ac dec 40 1e3 2e9
+let tva = -(v(spa)-v(sna))/(v(gpa)-v(gna))
+let tvb = -(v(spb)-v(snb))/(v(gpb)-v(gnb))
+alter @vtpa[acmag] = 0
+alter @vtna[acmag] = 0
+alter @vtpb[acmag] = 0
+alter @vtnb[acmag] = 0
+
+alter @itpa[acmag] = 1
+alter @itna[acmag] = 1
+alter @itpb[acmag] = 1
+alter @itnb[acmag] = 1
+ac dec 40 1e3 2e9
+let ia = i(vtpa) - i(vtna)
+let ib = i(vtpb) - i(vtnb)
+let tia = ia/(2 - ia)
+let tib = ib/(2 - ib)
+alter @itpa[acmag] = 0
+alter @itna[acmag] = 0
+alter @itpb[acmag] = 0
+alter @itnb[acmag] = 0
+
+alter @vtca[acmag] = 1
+alter @vtcb[acmag] = 1
+ac dec 40 1e3 2e9
+let tvca = -v(cmoa)/v(cmia)
+let tvcb = -v(cmob)/v(cmib)
+alter @vtca[acmag] = 0
+alter @vtcb[acmag] = 0
+
+alter @itca[acmag] = 1
+alter @itcb[acmag] = 1
+ac dec 40 1e3 2e9
+let ica = i(vtca)
+let icb = i(vtcb)
+let tica = ica/(1 - ica)
+let ticb = icb/(1 - icb)
+
+* LOOP GAINS AND MARGINS
+let ta = (ac1.tva*ac2.tia - 1)/(ac1.tva + ac2.tia + 2)
+let tb = (ac1.tvb*ac2.tib - 1)/(ac1.tvb + ac2.tib + 2)
+let tca = (ac3.tvca*tica - 1)/(ac3.tvca + tica + 2)
+let tcb = (ac3.tvcb*ticb - 1)/(ac3.tvcb + ticb + 2)
+let maga = db(ta)
+let magb = db(tb)
+let magca = db(tca)
+let magcb = db(tcb)
+let pha = 180/pi*cph(ta)
+let phb = 180/pi*cph(tb)
+let phca = 180/pi*cph(tca)
+let phcb = 180/pi*cph(tcb)
+
+let fca = 0
+let fcb = 0
+let fcca = 0
+let fccb = 0
+let pa = 1e9
+let pb = 1e9
+let pca = 1e9
+let pcb = 1e9
+meas ac fca when maga=0 fall=1
+meas ac fcb when magb=0 fall=1
+meas ac fcca when magca=0 fall=1
+meas ac fccb when magcb=0 fall=1
+meas ac pa find pha at=fca
+meas ac pb find phb at=fcb
+meas ac pca find phca at=fcca
+meas ac pcb find phcb at=fccb
+if fca = 0 | fcb = 0 | fcca = 0 | fccb = 0
+  echo "error: a loop gain never crosses 0 dB"
+  quit 1
+end
+if pa > 1e8 | pb > 1e8 | pca > 1e8 | pcb > 1e8
+  echo "error: a phase measure failed"
+  quit 1
+end
+let pma = 180 + pa
+let pmb = 180 + pb
+let cpma = 180 + pca
+let cpmb = 180 + pcb
+let fa = fca/1e6
+let fb = fcb/1e6
+let fca6 = fcca/1e6
+let fcb6 = fccb/1e6
+echo "phase 1: crossover $&fa MHz, common mode $&fca6 MHz"
+echo "phase 2: crossover $&fb MHz, common mode $&fcb6 MHz"
+echo "pm_deg = $&pma"
+echo "pm_deg = $&pmb"
+echo "cm_pm_deg = $&cpma"
+echo "cm_pm_deg = $&cpmb"
 .endc
 .end

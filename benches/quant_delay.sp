@@ -4,8 +4,9 @@ Quantizer decision time for a 1 mV input, clocked by clkgen
 .param vbig=20m
 .param vsmall=1m
 
-* SUPPLY AND CLOCK
+* SUPPLIES AND CLOCK
 Vdd vdd 0 {vdd}
+Vdq vdd vddq 0
 Vclk clks 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clks clk 500
 Vshort short 0 0
@@ -24,7 +25,7 @@ Chp inp 0 2p
 Chn inn 0 2p
 
 * DEVICES UNDER TEST
-Xq inp inn clkq d db vdd 0 quant
+Xq inp inn clkq d db vddq 0 quant
 Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
 
 * LOADS
@@ -50,8 +51,8 @@ Cdb db 0 10f
 
 .ic v(d)=0 v(db)={vdd}
 
-.tran 0.1n {4.2*period}
-.save v(clkq) v(d) v(db) v(vdd)
+.tran 0.02n {4.2*period}
+.save v(clk) v(clkq) v(d) v(db) v(vdd) i(vdq)
 
 .control
 set num_threads=1
@@ -60,22 +61,64 @@ let half = vecmax(v(vdd))/2
 let period = 390.625e-9
 let tw1 = 1.5*period - 20e-9
 let tw3 = 3.5*period - 20e-9
-
-* DECISION TIMES
-meas tran tpos trig v(clkq) val=$&half rise=1 td=$&tw1 targ v(d) val=$&half rise=1 td=$&tw1
-meas tran tneg trig v(clkq) val=$&half rise=1 td=$&tw3 targ v(db) val=$&half rise=1 td=$&tw3
+let tpre1 = 1.5*period
+let tpre3 = 3.5*period
+let tread1 = 1.5*period + 50e-9
+let tread3 = 3.5*period + 50e-9
 
 * D AND DB NEVER BOTH HIGH
 let lower = (v(d) + v(db) - abs(v(d) - v(db)))/2
-let dr1_worst = vecmax(lower)
-if dr1_worst > half
-  echo "Error: D and DB both high, min(D, DB) reached $&dr1_worst V"
-else
-  let t_pos = tpos*1e9
-  let t_neg = tneg*1e9
-  echo "t_ns = $&t_pos"
-  echo "t_ns = $&t_neg"
+let both_high = vecmax(lower)
+if both_high > half
+  echo "Error: D and DB both high, min(D, DB) reached $&both_high V"
+  quit 1
 end
+
+* PRESET AND DECISION
+* The edge of CLK comes before CLKQ by clkgen's non-overlap delay, so the preset is read at the CLK edge.
+meas tran dpre1 find v(d) at=$&tpre1
+meas tran dpre3 find v(db) at=$&tpre3
+meas tran dpost1 find v(d) at=$&tread1
+meas tran dbpost1 find v(db) at=$&tread1
+meas tran dpost3 find v(d) at=$&tread3
+meas tran dbpost3 find v(db) at=$&tread3
+if dpre1 > half | dpre3 > half
+  echo "Error: the preset cycle left the latch on the decision to be timed"
+  quit 1
+end
+if dpost1 < half | dbpost1 > half | dpost3 > half | dbpost3 < half
+  echo "Error: wrong decision, D = $&dpost1 and $&dpost3 V, DB = $&dbpost1 and $&dbpost3 V"
+  quit 1
+end
+
+* DECISION TIMES
+* Timed from CLKQ, the quantizer's own clock, to the output that goes high.
+let tpos = -1
+let tneg = -1
+let tclkpos = -1
+let tclkneg = -1
+meas tran tpos trig v(clkq) val=$&half rise=1 td=$&tw1 targ v(d) val=$&half rise=1 td=$&tw1
+meas tran tneg trig v(clkq) val=$&half rise=1 td=$&tw3 targ v(db) val=$&half rise=1 td=$&tw3
+meas tran tclkpos trig v(clk) val=$&half rise=1 td=$&tw1 targ v(d) val=$&half rise=1 td=$&tw1
+meas tran tclkneg trig v(clk) val=$&half rise=1 td=$&tw3 targ v(db) val=$&half rise=1 td=$&tw3
+if tpos <= 0 | tneg <= 0 | tclkpos <= 0 | tclkneg <= 0
+  echo "Error: a decision-time measure did not run"
+  quit 1
+end
+
+* SUPPLY CURRENT
+meas tran iquant avg i(vdq) from=$&tpre1 to=$&tpre3
+
+let t_pos = tpos*1e9
+let t_neg = tneg*1e9
+let t_clk_pos = tclkpos*1e9
+let t_clk_neg = tclkneg*1e9
+let iquant_ua = abs(iquant)*1e6
+echo "t_ns = $&t_pos"
+echo "t_ns = $&t_neg"
+echo "t_clk_ns = $&t_clk_pos"
+echo "t_clk_ns = $&t_clk_neg"
+echo "iquant_ua = $&iquant_ua"
 .endc
 
 .end

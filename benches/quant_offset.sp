@@ -1,12 +1,15 @@
 Quantizer input offset by binary search on one mismatch sample
 
 .param vdiff=0
+.param dstart=0
 .param period=390.625n
+.param tedge=20n
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
-Vclk clks 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-0.3n} {period})
-Rclk clks clkq 200
+Vclk clks 0 pulse(0 {vdd} {tedge} 0.5n 0.5n {period/2-0.5n} {period})
+Rclk clks clk 500
+Vshort short 0 0
 
 * INT2 OUTPUT
 Vp outp 0 {vcm+vdiff/2}
@@ -16,30 +19,49 @@ Ron outn inn 3k
 Chp inp 0 2p
 Chn inn 0 2p
 
-* DEVICE UNDER TEST
+* DEVICES UNDER TEST
 Xq inp inn clkq d db vdd 0 quant
+Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
 
 * LOADS
-* clkgen's gates on D and DB
-Cd d 0 15f
-Cdb db 0 15f
+Cp1e p1e 0 0.3p
+Cp1eb p1eb 0 0.3p
+Cp2e p2e 0 0.3p
+Cp2eb p2eb 0 0.3p
+Cp1 p1 0 0.2p
+Cp1b p1b 0 0.2p
+Cp2 p2 0 0.2p
+Cp2b p2b 0 0.2p
+Csi si 0 0.15p
+Csib sib 0 0.15p
+Css ss 0 0.15p
+Cssb ssb 0 0.15p
+Cfd fd 0 0.15p
+Cfdb fdb 0 0.15p
+Cfn fn 0 0.15p
+Cfnb fnb 0 0.15p
+Cclkq clkq 0 10f
+Cd d 0 10f
+Cdb db 0 10f
 
-.ic v(d)=0 v(db)={vdd}
+* The latch starts on the decision D = dstart, and CLK rises once, at tedge.
+* Keep the time step at 0.1 ns. At 0.5 ns the nominal decision moved by 29 mV.
+.ic v(d)={vdd*dstart} v(db)={vdd*(1-dstart)}
 
-.tran 0.1n {period/2+60n}
-.save v(d) v(db)
+.tran 0.1n {tedge+45n}
+.save v(d) v(db) v(vdd)
 
 .control
 set num_threads=1
-let period = 390.625e-9
-let tread = period/2 + 50e-9
+let tpre = 20e-9
+let tread = 60e-9
 
 * BINARY SEARCH
-* D is read once per step, 50 ns after the first decision from reset.
-set lo = -40e-3
-set hi = 40e-3
+* Twelve steps over +-50 mV leave 24 uV of resolution.
+set lo = -50e-3
+set hi = 50e-3
 let step = 0
-while step < 16
+while step < 12
   let mid = ($lo + $hi)/2
   alterparam vdiff = $&mid
   reset
@@ -57,31 +79,41 @@ end
 let offset = ($lo + $hi)/2
 
 * CHECK
-* Both sides of the found offset must decide as expected, or the search ran on a drifting circuit.
-let probe = offset + 0.2e-3
+* Both sides of the found offset must decide cleanly from either preset, or the search
+* ran on a circuit that changed between steps or has hysteresis.
+set bad = 0
+let probe = offset + 0.1e-3
 alterparam vdiff = $&probe
+alterparam dstart = 0
 reset
 run
+let half = vecmax(v(vdd))/2
+meas tran dpre find v(d) at=$&tpre
 meas tran dabove find v(d) at=$&tread
 meas tran dbabove find v(db) at=$&tread
-let above = dabove - dbabove
-set above = "$&above"
+if dpre > half | dabove < half | dbabove > half
+  set bad = 1
+end
 destroy
-let probe = offset - 0.2e-3
+let probe = offset - 0.1e-3
 alterparam vdiff = $&probe
+alterparam dstart = 1
 reset
 run
+let half = vecmax(v(vdd))/2
+meas tran dbpre find v(db) at=$&tpre
 meas tran dbelow find v(d) at=$&tread
 meas tran dbbelow find v(db) at=$&tread
-let below = dbelow - dbbelow
-set below = "$&below"
-destroy
-if $above < 0 | $below > 0 | abs(offset) > 39e-3
-  echo "Error: offset search did not close, D - DB = $above V above and $below V below $&offset V"
-else
-  let offset_mv = offset*1e3
-  echo "offset_mv = $&offset_mv"
+if dbpre > half | dbelow > half | dbbelow < half
+  set bad = 1
 end
+destroy
+if $bad > 0 | abs(offset) > 49e-3
+  echo "Error: offset search did not close near $&offset V"
+  quit 1
+end
+let offset_mv = offset*1e3
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

@@ -1,38 +1,45 @@
 .subckt bias IBIAS VBN VBNC VBP VBPC VDD VSS
 
-* INPUT MIRROR
-XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS unit, 10 uA
-XM1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, pulls the PMOS reference branch
-XM2 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half unit, 5 uA for the cascode gate
+* INPUT DIODE
+XMIN IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 units of 2 uA, takes the 10 uA
 
-* PMOS REFERENCE, LOW-VOLTAGE CASCODE
-XM3 pref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 PMOS units, 10 uA
-XM4 VBP VBPC pref VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS cascode unit, 10 uA
+* SINKS FROM THE INPUT DIODE
+XMNP VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA for the PMOS reference
+XMNC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 uA for the PMOS cascode gate
+
+* PMOS REFERENCE
+* The source device sees the same drain level as the OTA sources, so the mirror ratio holds at every supply.
+XMPS pref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; OTA source unit, 2 uA each
+XMPC VBP VBPC pref VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.75 m=5 ad=1.088 as=1.088 pd=8.08 ps=8.08 ; OTA cascode unit
 
 * PMOS CASCODE GATE
-XR1 VDD vbpctop VSS sky130_fd_pr__res_high_po w=0.35 l=42 $ 43 kohm, 5 uA x 44k sets 0.22 V across the sources
-XM5 vbpctop VBPC VBPC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ half cascode unit at 5 uA, same density
+* 4 uA through 50 kohm puts 0.2 V across the PMOS sources.
+XRP VDD vpdrop VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 ; 50 kohm
+XMPD vpdrop VBPC VBPC VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.75 m=2 ad=1.088 as=1.088 pd=8.08 ps=8.08 ; cascode unit density
 
-* NMOS REFERENCE, LOW-VOLTAGE CASCODE
-XM6 nfeed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 PMOS units, 10 uA
-XM7 VBN VBPC nfeed VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS cascode unit, same stack as the OTA sources
-XM8 VBN VBNC nref VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ NMOS cascode unit, 10 uA
-XM9 nref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS unit, drain at the OTA sink level
+* NMOS REFERENCE
+XMPN nfeed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMPNC VBN VBPC nfeed VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.75 m=5 ad=1.088 as=1.088 pd=8.08 ps=8.08 ; cascode unit
+XMNRC VBN VBNC nref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; OTA NMOS cascode unit
+XMNR nref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; OTA sink unit at the sink drain level
 
 * NMOS CASCODE GATE
-XM10 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit, 5 uA
-XM11 VBNC VBNC nrbot VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ half cascode unit at 5 uA, same density
-XR2 nrbot VSS VSS sky130_fd_pr__res_high_po w=0.35 l=58 $ 59 kohm, 5 uA x 60k puts the sinks at 0.3 V
+* 4 uA through 62 kohm holds the OTA sinks 0.25 V above VSS.
+XMPB nbfeed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 uA
+XMPBC VBNC VBPC nbfeed VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.75 m=2 ad=1.088 as=1.088 pd=8.08 ps=8.08 ; cascode unit
+XMND VBNC VBNC nbdrop VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS cascode unit density
+XRN nbdrop VSS VSS sky130_fd_pr__res_high_po w=0.35 l=61.6 ; 62.5 kohm
 
 * DECOUPLING
-XC1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.46 pF, holds the CMFB refresh level
-XC2 VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC3 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC4 VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* VBN also feeds the CMFB refresh caps of both OTAs.
+XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF
+XCBNC VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+XCBP VDD VBP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+XCBPC VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
 
 * WIRES
-C1 VBN VSS 20f
-C2 VBNC VSS 20f
-C3 VBP VSS 20f
-C4 VBPC VSS 20f
+CWBN VBN VSS 20f
+CWBNC VBNC VSS 20f
+CWBP VBP VSS 20f
+CWBPC VBPC VSS 20f
 .ends

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Switch on-resistance run: simulates the switch decks at each corner and writes doc/switches.md."""
+"""Switch on-resistance run: simulates benches/switches.sp and benches/bootsw_stress.sp at each corner and writes doc/switches.md."""
 
 import argparse
 import os
@@ -10,14 +10,41 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "switches"
+DECK = "benches/switches.sp"
+STRESS = "benches/bootsw_stress.sp"
 
 # CORNERS
 CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom", rescap="res_typical__cap_typical"),
     "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high", rescap="res_high__cap_high"),
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom", rescap="res_typical__cap_typical"),
     "ff_hot": dict(process="ff", vdd=1.98, temp=85, res="low", cap="low", rescap="res_low__cap_low"),
 }
 PARAMS = dict(vcm=0.9, vrefp=1.2, vrefn=0.6, ibias=10e-6)
+
+# SWITCH KINDS
+# figure prefix, what it switches, deck instances and the circuit instances they copy, level range (mV), load (pF)
+KINDS = [
+    ("bootsw", "VINP and VINN onto Cs1 (int1 XSIP, XSIN)", [], (600, 1200), 2.0),
+    ("bootsw", "Cs1 plate short (int1 XSHORT)", [], (850, 950), 1.0),
+    ("bootsw", "int1 output onto Cs2a and Cs2b (int2 XSAP to XSBN)", [], (650, 1150), 0.25),
+    ("bootsw", "Cs2a plate short (int2 XSHORT)", [], (850, 950), 0.125),
+    ("top1", "Cs1 top plates to VCMI and the summing node (int1 XMTCP to XMTSN)",
+     [("XMtop1", "int1", "XMTCP")], (1150, 1250), 2.0),
+    ("top2", "Cs2 top plates to VCMI and the summing node (int2 XMTCP to XMTSN)",
+     [("XMtop2", "int2", "XMTCP")], (1150, 1250), 0.5),
+    ("refp1", "Cs1 bottom plates to VREFP (int1 XMRPP, XMRNP)", [("XMrefp1", "int1", "XMRPP")], (1200, 1200), 2.0),
+    ("refp2", "Cs2b bottom plates to VREFP (int2 XMRPP, XMRNP)", [("XMrefp2", "int2", "XMRPP")], (1200, 1200), 0.25),
+    ("refn1", "Cs1 bottom plates to VREFN (int1 XMRPN, XMRNN)", [("XMrefn1", "int1", "XMRPN")], (600, 600), 2.0),
+    ("refn2", "Cs2b bottom plates to VREFN (int2 XMRPN, XMRNN)", [("XMrefn2", "int2", "XMRPN")], (600, 600), 0.25),
+    ("trim", "trim bottom plates to the divider taps (trimdac XMP0A to XMN5B)",
+     [("XMtrim", "trimdac", "XMP0A")], (1075, 1150), 0.3),
+    ("cm1", "ota1 CMFB transmission gates (ota1 XMS1N/XMS1P to XMS8N/XMS8P)",
+     [("XMcm1n", "ota1", "XMS1N"), ("XMcm1p", "ota1", "XMS1P")], (850, 950), 0.1),
+    ("cm2", "ota2 CMFB transmission gates (ota2 XMS1N/XMS1P to XMS8N/XMS8P)",
+     [("XMcm2n", "ota2", "XMS1N"), ("XMcm2p", "ota2", "XMS1P")], (850, 950), 0.1),
+    ("tg", "plain 1.8 V transmission gate, not used", [("XMtgn", "", ""), ("XMtgp", "", "")], (850, 950), 0.0),
+]
+OFF = 1e6  # ohm; above this a switch counts as not conducting
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|failed!|simulation\(s\) aborted|Unable to open|"
@@ -35,6 +62,7 @@ def kit():
 
 
 def header(name):
+    """Model files and parameters of one corner, as signoff writes them."""
     corner = CORNERS[name]
     folder = kit()
     continuous = folder / "continuous"
@@ -57,6 +85,34 @@ def header(name):
     return lines
 
 
+def devices(path):
+    """Instance name to (model, w, l) for every kit MOSFET in one netlist."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split("$")[0].split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sky130_fd_pr__"):
+            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            found[words[0]] = (words[5], float(values.get("w", "nan")), float(values.get("l", "nan")))
+    return found
+
+
+def check_sizes():
+    """Stops the run when a device in the deck no longer matches its circuit."""
+    deck = devices(ROOT / DECK)
+    wrong = []
+    for _, _, pairs, _, _ in KINDS:
+        for mine, circuit, theirs in pairs:
+            if not circuit:
+                continue
+            source = devices(ROOT / "circuits" / f"{circuit}.spice")
+            if theirs not in source:
+                wrong.append(f"{theirs} not found in circuits/{circuit}.spice")
+            elif deck.get(mine) != source[theirs]:
+                wrong.append(f"{mine} in {DECK} is {deck.get(mine)}, {circuit} {theirs} is {source[theirs]}")
+    if wrong:
+        sys.exit("switches: " + "; ".join(wrong))
+
+
 def simulate(deck, name, cells):
     """Runs one deck at one corner the way signoff does, and returns its figures in printed order."""
     text = (ROOT / deck).read_text().splitlines()
@@ -73,41 +129,19 @@ def simulate(deck, name, cells):
     done = subprocess.run(["ngspice", "-b", wrapped.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     wrapped.with_suffix(".log").write_text(log)
-    found = ERROR.findall(log)
-    if done.returncode or found:
-        sys.exit(f"switches: {deck} failed at {name}; see {wrapped.with_suffix('.log')}")
+    if done.returncode or ERROR.search(log):
+        sys.exit(f"switches: {deck} failed at {name}; see {wrapped.with_suffix('.log').relative_to(ROOT)}")
     return [(match[1], float(match[2])) for match in map(FIGURE.match, log.splitlines()) if match]
-
-
-# REPORT
-KINDS = [
-    ("pcs1", "Cs1 top plates to VCMI and to the summing node, Cs1 bottom plates to VREFP", "pfet_01v8_lvt", "24 / 0.35", (1150, 1250)),
-    ("pcs2", "Cs2a and Cs2b top plates, Cs2b bottom plates to VREFP", "pfet_01v8_lvt", "4 / 0.35", (1150, 1250)),
-    ("ncs1", "Cs1 bottom plates to VREFN", "nfet_01v8", "12 / 0.15", (600, 600)),
-    ("ncs2", "Cs2b bottom plates to VREFN", "nfet_01v8", "2 / 0.15", (600, 600)),
-    ("ptrim", "trim bottom plates to the divider taps", "pfet_01v8_lvt", "1 / 0.35", (1050, 1200)),
-    ("tgcm", "CMFB transmission gate", "nfet_01v8_lvt, pfet_01v8_lvt", "1 / 0.5, 2 / 0.35", (850, 950)),
-    ("bootsw", "VINP and VINN onto Cs1", "bootsw", "4 / 0.15 inside", (600, 1200)),
-    ("bootsw", "Cs1 and Cs2a plate shorts", "bootsw", "4 / 0.15 inside", (850, 950)),
-    ("bootsw", "int1 output onto Cs2a and Cs2b", "bootsw", "4 / 0.15 inside", (650, 1150)),
-    ("tg18", "plain 1.8 V transmission gate (not used)", "nfet_01v8, pfet_01v8", "1 / 0.15, 2 / 0.15", (850, 950)),
-]
 
 
 def table(figures):
     """Figures named KIND_ron_LEVEL (ohm, level in mV) into {kind: {level: ohm}}."""
     found = {}
     for name, value in figures:
-        match = re.fullmatch(r"(\w+?)_ron_(\d+)mv", name)
+        match = re.fullmatch(r"(\w+?)_ron_(\d+)", name)
         if match:
             found.setdefault(match[1], {})[int(match[2])] = value
     return found
-
-
-def ohms(value):
-    if value > 1e7 or value < 0:
-        return "off"
-    return f"{value / 1e3:.2f} k" if value >= 1e4 else f"{value:.0f}"
 
 
 def worst(levels, span):
@@ -116,63 +150,87 @@ def worst(levels, span):
     return max(inside) if inside else float("nan")
 
 
-def write(results, stress, command):
-    lines = ["# Switch on-resistance", ""]
-    lines += ["We measured the on-resistance of every switch kind of the modulator at the sizes proposed for the",
-              "integrators. The deck benches/switches.sp forces 1 mV across each switch at a swept level",
-              "(the bootstrapped switch in a clocked transient, late in its on phase), and Ron is 1 mV over the",
-              "current. The gate drive is the full supply of the corner, with the bulk at the rail.", ""]
-    lines += ["## Recommended sizes", "", "Ron is the worst value over the switch's range.", "",
-              "| switch | device | W / L (um) | range (V) | Ron ss_cold (ohm) | Ron tt (ohm) | Ron ff_hot (ohm) |",
-              "|---|---|---|---|---|---|---|"]
-    for kind, what, device, size, (low, high) in KINDS:
-        span = f"{low / 1e3:.2f}" if low == high else f"{low / 1e3:.2f} to {high / 1e3:.2f}"
-        row = [ohms(worst(results[corner].get(kind, {}), (low, high))) for corner in ("ss_cold", "tt", "ff_hot")]
-        lines.append(f"| {what} | {device} | {size} | {span} | " + " | ".join(row) + " |")
-    lines += ["", "The plain 1.8 V transmission gate is listed to show why it is not used near mid-supply.", ""]
+def ohms(value):
+    if value != value:
+        return "no run"
+    if value > OFF:
+        return "off"
+    return f"{value / 1e3:.1f} k" if value >= 1e4 else f"{value:.0f}"
+
+
+def size(pairs):
+    if not pairs:
+        return "bootsw" 
+    parts = []
+    for mine, circuit, theirs in pairs:
+        path = ROOT / "circuits" / f"{circuit}.spice" if circuit else ROOT / DECK
+        model, width, length = devices(path)[theirs or mine]
+        parts.append(f"{model.replace('sky130_fd_pr__', '')} {width:g} / {length:g}")
+    return ", ".join(parts)
+
+
+def write(results, stress, corners, command):
+    lines = ["# Switch on-resistance", "",
+             "This file is generated by scripts/switches.py. Do not edit it by hand.", "",
+             "Every switch kind of the modulator is simulated at the size used in circuits/. The deck",
+             "benches/switches.sp forces 1 mV across each switch at a swept level, with the gate at the rail of",
+             "the corner and the bulk at the other rail, and Ron is 1 mV over the current. The bootstrapped switch",
+             "is clocked like SI with 2 pF on its output and is read late in its on phase. Before the run, the",
+             "script checks that each device in the deck has the model, width and length of the circuit device it",
+             "copies. A switch counts as off above 1 Mohm.", "",
+             "## Worst on-resistance", "",
+             "Ron is the worst value over the level range. The time constant uses the worst Ron at ss_cold",
+             "and the capacitor that the switch drives.", "",
+             "| switch | device, W / L (um) | range (V) | " + " | ".join(f"Ron {corner} (ohm)" for corner in corners)
+             + " | tau ss_cold (ns) |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for kind, what, pairs, (low, high), load in KINDS:
+        span = f"{low / 1e3:.3f}" if low == high else f"{low / 1e3:.3f} to {high / 1e3:.3f}"
+        row = [ohms(worst(results[corner].get(kind, {}), (low, high))) for corner in corners]
+        slow = worst(results[corners[0]].get(kind, {}), (low, high))
+        tau = f"{slow * load * 1e-3:.2f}" if load and slow == slow and slow < OFF else "-"
+        lines.append(f"| {what} | {size(pairs)} | {span} | " + " | ".join(row) + f" | {tau} |")
+    lines += ["", "The plain 1.8 V transmission gate is listed only to show why no switch near mid-supply uses it.", ""]
     kinds = list(dict.fromkeys(kind for kind, *_ in KINDS))
-    lines += ["## On-resistance at ss_cold over the range", "",
-              "| level (V) | " + " | ".join(kinds) + " |",
-              "|---|" + "---|" * len(kinds)]
-    levels = sorted({level for kind in results["ss_cold"].values() for level in kind})
+    first = corners[0]
+    lines += [f"## On-resistance at {first} over the level", "",
+              "| level (V) | " + " | ".join(kinds) + " |", "|---|" + "---|" * len(kinds)]
+    levels = sorted({level for kind in results[first].values() for level in kind})
     for level in levels:
-        cells = []
-        for kind in kinds:
-            value = results["ss_cold"].get(kind, {}).get(level)
-            cells.append(ohms(value) if value is not None else "")
+        cells = [ohms(results[first].get(kind, {}).get(level, float("nan"))) if level in results[first].get(kind, {})
+                 else "" for kind in kinds]
         lines.append(f"| {level / 1e3:.3f} | " + " | ".join(cells) + " |")
     lines += ["", "## Bootstrapped switch stress", "",
-              "The deck benches/bootsw_stress.sp samples a 0.6 V to 1.2 V step onto 2 pF and records the largest",
-              "gate-source, gate-drain and drain-source voltage of each device inside bootsw, the overshoot",
-              "included. Wells and junctions sit at most at the boosted gate level.", "",
+              "The deck benches/bootsw_stress.sp samples 0.6 V to 1.2 V steps onto 2 pF and records the largest",
+              "voltage between any two terminals of each device inside bootsw, the edges included.", "",
               "| corner | worst device voltage (V) | device | boosted gate above input (V) | settling error at 150 ns (%) |",
               "|---|---|---|---|---|"]
-    for corner, figures in stress.items():
-        values = dict(figures)
+    for corner in corners:
+        values = dict(stress[corner])
         device = max((name for name in values if name.startswith("vmax_")), key=lambda name: values[name])
-        lines.append(f"| {corner} | {values[device]:.2f} | {device[5:]} | {values['boost_v']:.2f} | "
-                     f"{values['settle_pct']:.4f} |")
+        settle = max(value for name, value in stress[corner] if name == "settle_pct")
+        lines.append(f"| {corner} | {values[device]:.2f} | {device[5:]} | {values['boost_v']:.2f} | {settle:.2g} |")
     lines += ["", "## Run", "", "```", command, "```", "",
-              "The run takes the kit from $PDK_ROOT and writes its decks and logs under build/switches/.", ""]
+              "Corners in order: " + ", ".join(corners) + ". Decks and logs are written under build/switches/.", ""]
     (ROOT / "doc" / "switches.md").write_text("\n".join(lines))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", help="run this deck alone and print its figures")
-    parser.add_argument("--corner", default="tt", choices=list(CORNERS))
-    parser.add_argument("--cells", default="bootsw,trimdac", help="circuits/ files the deck needs")
+    parser.add_argument("--corners", default="ss_cold,tt,ff_hot", help="comma-separated, the first one is tabled in full")
     args = parser.parse_args()
+    corners = args.corners.split(",")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"switches: unknown corner {unknown[0]}; choose from {', '.join(CORNERS)}")
     kit()
-    if args.deck:
-        for name, value in simulate(args.deck, args.corner, args.cells.split(",")):
-            print(f"{name} = {value:g}")
-        return
+    check_sizes()
     results, stress = {}, {}
-    for corner in ("ss_cold", "tt", "ff_hot"):
-        results[corner] = table(simulate("benches/switches.sp", corner, ["bootsw"]))
-        stress[corner] = simulate("benches/bootsw_stress.sp", corner, ["bootsw"])
-    write(results, stress, "make switches   (python3 scripts/switches.py, corners ss_cold, tt and ff_hot)")
+    for corner in corners:
+        results[corner] = table(simulate(DECK, corner, ["bootsw"]))
+        stress[corner] = simulate(STRESS, corner, ["bootsw"])
+        print(f"switches: {corner} done")
+    write(results, stress, corners, "python3 scripts/switches.py --corners " + ",".join(corners))
     print("switches: wrote doc/switches.md")
 
 
