@@ -71,22 +71,25 @@ echo "sum2_cm_v = $&sum2_cm"
 echo "out2_cm_v = $&out2_cm"
 
 * ONES OVER CYCLES 33 TO 224
-* DOUT is read late in phase 2, a quarter period before the next decision.
-let vhalf = 0.5*{vdd}
+* DOUT is read on a 1 ns grid late in phase 2, a quarter period before the next decision.
 linearize v(dout)
+let vhalf = 0.5*{vdd}
 let ones = 0
-let count = 0
+let zeros = 0
 let cycle = 33
 while cycle le 224
-  let index = floor((2u + (cycle - 0.25)*period)/1n + 0.5)
+  let index = floor((2e-6 + (cycle - 0.25)*390.625e-9)/1e-9 + 0.5)
   if v(dout)[index] gt vhalf
     let ones = ones + 1
   end
-  let count = count + 1
+  if v(dout)[index] lt vhalf
+    let zeros = zeros + 1
+  end
   let cycle = cycle + 1
 end
+let count = ones + zeros
 if count ne 192
-  echo "error: $&count samples of DOUT instead of 192"
+  echo "error: $&count readable samples of DOUT instead of 192"
   quit 1
 end
 let density = ones/count

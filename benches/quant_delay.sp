@@ -74,20 +74,34 @@ if both_high > half
   quit 1
 end
 
-* PRESET AND DECISION
-* The edge of CLK comes before CLKQ by clkgen's non-overlap delay, so the preset is read at the CLK edge.
+* PRESET, DECISION AND HOLD
+* Each decision is read 50 ns after CLK and again at the end of the following phase 2,
+* so D and DB must hold through reset. The CLK edge comes before CLKQ by clkgen's
+* non-overlap delay, so a read at the CLK edge still sees the previous decision.
+let thold1 = 2.5*period
+let thold3 = 4.15*period
 meas tran dpre1 find v(d) at=$&tpre1
-meas tran dpre3 find v(db) at=$&tpre3
+meas tran dbpre1 find v(db) at=$&tpre1
 meas tran dpost1 find v(d) at=$&tread1
 meas tran dbpost1 find v(db) at=$&tread1
+meas tran dhold1 find v(d) at=$&thold1
+meas tran dbhold1 find v(db) at=$&thold1
+meas tran dpre3 find v(d) at=$&tpre3
+meas tran dbpre3 find v(db) at=$&tpre3
 meas tran dpost3 find v(d) at=$&tread3
 meas tran dbpost3 find v(db) at=$&tread3
-if dpre1 > half | dpre3 > half
+meas tran dhold3 find v(d) at=$&thold3
+meas tran dbhold3 find v(db) at=$&thold3
+if dpre1 > half | dbpre1 < half | dpre3 < half | dbpre3 > half
   echo "Error: the preset cycle left the latch on the decision to be timed"
   quit 1
 end
 if dpost1 < half | dbpost1 > half | dpost3 > half | dbpost3 < half
   echo "Error: wrong decision, D = $&dpost1 and $&dpost3 V, DB = $&dbpost1 and $&dbpost3 V"
+  quit 1
+end
+if dhold1 < half | dbhold1 > half | dhold3 > half | dbhold3 < half
+  echo "Error: a decision was lost in reset"
   quit 1
 end
 

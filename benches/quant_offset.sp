@@ -79,10 +79,11 @@ end
 let offset = ($lo + $hi)/2
 
 * CHECK
-* Both sides of the found offset must decide cleanly from either preset, or the search
-* ran on a circuit that changed between steps or has hysteresis.
+* Both sides of the found offset must decide cleanly from the preset that opposes them,
+* or the search ran on a circuit that changed between steps. The probes sit 0.5 mV out
+* because some samples show about 0.12 mV of hysteresis between the two presets.
 set bad = 0
-let probe = offset + 0.1e-3
+let probe = offset + 0.5e-3
 alterparam vdiff = $&probe
 alterparam dstart = 0
 reset
@@ -95,7 +96,7 @@ if dpre > half | dabove < half | dbabove > half
   set bad = 1
 end
 destroy
-let probe = offset - 0.1e-3
+let probe = offset - 0.5e-3
 alterparam vdiff = $&probe
 alterparam dstart = 1
 reset

@@ -46,13 +46,15 @@ Vcsb csbs 0 pwl(0 1.2 300n 1.2 301n 0.6)
 Rcsb csbs csb 50
 XCS cst csb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-.save v(p1) i(vtrp) i(vtrn) i(vcst) i(vdd) i(vrp)
+.save v(p1e) v(p2e) i(vtrp) i(vtrn) i(vcst) i(vdd) i(vrp)
 
 .control
 set num_threads=1
 
 * CODES 0 TO 63
-* Charge is counted from P1 falling to P1 rising in the second cycle, so it holds phase 2 and both gaps.
+* Charge is counted from P1E falling to P2E falling in the second cycle. At both edges every
+* bottom plate still sits on a tap, so switch charge injection cancels, as it does in int1,
+* whose top plates float from these edges on.
 let cs1 = 0
 let q0 = 0
 let qprev = 0
@@ -65,8 +67,8 @@ while k < 64
   tran 0.1n 1000n
   let t1 = 1
   let t2 = 0
-  meas tran t1 when v(p1)=0.9 fall=1 td=700n
-  meas tran t2 when v(p1)=0.9 rise=1 td=900n
+  meas tran t1 when v(p1e)=0.9 fall=1 td=700n
+  meas tran t2 when v(p2e)=0.9 fall=1 td=900n
   if t2 lt t1
     echo "error: phase edges not found at code $&k"
   end

@@ -10,8 +10,8 @@ XSHORT BP BN SS SSB VDD VSS bootsw
 
 * REFERENCE SWITCHES
 * P plate to VREFP when D, to VREFN when DB; N plate the other way
-XMRPP BP FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 150 ohm at 1.2 V, ss_cold
-XMRPN BP FN VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 150 ohm at 0.6 V, ss_cold
+XMRPP BP FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.7 kohm at ss_cold, 3.4 ns with Cs1
+XMRPN BP FN VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.9 kohm at ss_cold
 XMRNP BN FNB VREFP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror of XMRPP
 XMRNN BN FD VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror of XMRPN
 
@@ -21,7 +21,7 @@ XCSN TRN BN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
 
 * TOP PLATES
 * Top plates leave VCMI on the early phase, so the sample is taken on the bottom plates' edge.
-XMTCP TRP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VCMI, 0.7 kohm at ss_cold
+XMTCP TRP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VCMI, 0.9 kohm at ss_cold
 XMTCN TRN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VCMI
 XMTSP TRP P2EB SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to the summing node, 1.4 ns with Cs1
 XMTSN TRN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to the summing node

@@ -9,13 +9,16 @@ XSAN INN BAN P1 P1B VDD VSS bootsw
 XSBP INP BBP P1 P1B VDD VSS bootsw
 XSBN INN BBN P1 P1B VDD VSS bootsw
 
-* CS2A SHORT
-* Both plates return to the mean of int1's outputs, 0.9 V, so no common-mode charge moves.
-XSHORT BAP BAN P2 P2B VDD VSS bootsw
+* CS2A RETURN
+* Both plates go to VCM rather than being shorted together. A bootstrapped switch draws
+* about 40 fC from its input each time it closes, and a floating plate pair would hand that
+* charge to the summing nodes every cycle.
+XSVP VCM BAP P2 P2B VDD VSS bootsw
+XSVN VCM BAN P2 P2B VDD VSS bootsw
 
 * CS2B REFERENCE SWITCHES
-XMRPP BBP FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 kohm, 0.15 ns with 0.25 pF
-XMRPN BBP FN VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.6 kohm
+XMRPP BBP FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.7 kohm at ss_cold, 1.7 ns with 0.25 pF
+XMRPN BBP FN VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5.3 kohm at ss_cold
 XMRNP BBN FNB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror of XMRPP
 XMRNN BBN FD VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror of XMRPN
 
@@ -26,7 +29,7 @@ XCBP TOPP BBP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF, b2 = 0.125
 XCBN TOPN BBN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF
 
 * TOP PLATES
-XMTCP TOPP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI, 2.3 kohm, 1.2 ns
+XMTCP TOPP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI, 3.2 kohm at ss_cold, 1.6 ns
 XMTCN TOPN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI
 XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node
 XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node

@@ -1,3 +1,4 @@
+* Typed out by scripts/trimdac.py
 .subckt trimdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREFP VREFN P1 P1B P2 P2B TRP TRN VDD VSS
 * P1B and P2B are not used.
 
