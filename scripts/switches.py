@@ -27,7 +27,7 @@ KINDS = [
     ("bootsw", "VINP and VINN onto Cs1 (int1 XSIP, XSIN)", [], (600, 1200), 2.0),
     ("bootsw", "Cs1 plate short (int1 XSHORT)", [], (850, 950), 1.0),
     ("bootsw", "int1 output onto Cs2a and Cs2b (int2 XSAP to XSBN)", [], (650, 1150), 0.25),
-    ("bootsw", "Cs2a plate short (int2 XSHORT)", [], (850, 950), 0.125),
+    ("bootsw", "Cs2a plates to VCM (int2 XSVP, XSVN)", [], (850, 950), 0.125),
     ("top1", "Cs1 top plates to VCMI and the summing node (int1 XMTCP to XMTSN)",
      [("XMtop1", "int1", "XMTCP")], (1150, 1250), 2.0),
     ("top2", "Cs2 top plates to VCMI and the summing node (int2 XMTCP to XMTSN)",

@@ -19,7 +19,7 @@ and the capacitor that the switch drives.
 | VINP and VINN onto Cs1 (int1 XSIP, XSIN) | bootsw | 0.600 to 1.200 | 285 | 243 | 232 | 0.57 |
 | Cs1 plate short (int1 XSHORT) | bootsw | 0.850 to 0.950 | 272 | 236 | 227 | 0.27 |
 | int1 output onto Cs2a and Cs2b (int2 XSAP to XSBN) | bootsw | 0.650 to 1.150 | 283 | 242 | 231 | 0.07 |
-| Cs2a plate short (int2 XSHORT) | bootsw | 0.850 to 0.950 | 272 | 236 | 227 | 0.03 |
+| Cs2a plates to VCM (int2 XSVP, XSVN) | bootsw | 0.850 to 0.950 | 272 | 236 | 227 | 0.03 |
 | Cs1 top plates to VCMI and the summing node (int1 XMTCP to XMTSN) | pfet_01v8_lvt 10 / 0.35 | 1.150 to 1.250 | 868 | 778 | 741 | 1.74 |
 | Cs2 top plates to VCMI and the summing node (int2 XMTCP to XMTSN) | pfet_01v8_lvt 3 / 0.35 | 1.150 to 1.250 | 3162 | 2816 | 2667 | 1.58 |
 | Cs1 bottom plates to VREFP (int1 XMRPP, XMRNP) | pfet_01v8 8 / 0.15 | 1.200 | 1685 | 1117 | 802 | 3.37 |
