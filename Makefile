@@ -18,7 +18,7 @@ check-env:
 
 # WHOLE MODULATOR AT ONE CORNER
 dsm: check-env
-	$(SIGNOFF) sim signoff/dsm.toml dsm_dc --corner $(CORNER) | grep -E '^(ones|idd_ua|sum1_cm_v|out1_cm_v|sum2_cm_v|out2_cm_v) = |error|SIGNOFF'
+	$(SIGNOFF) sim signoff/dsm.toml dsm_dc --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
 test: signoff

@@ -4,6 +4,7 @@
 .param tclk = 390.625n
 .param tstart = 2u
 .param vdiff = 0.3
+.csparam vhalf_param = {vdd/2}
 
 * SUPPLY AND REFERENCES
 VDD vddsrc 0 pwl(0 0 1u {vdd})
@@ -73,7 +74,7 @@ echo "out2_cm_v = $&out2_cm"
 * ONES OVER CYCLES 33 TO 224
 * DOUT is read on a 1 ns grid late in phase 2, a quarter period before the next decision.
 linearize v(dout)
-let vhalf = 0.5*{vdd}
+let vhalf = vhalf_param
 let ones = 0
 let zeros = 0
 let cycle = 33

@@ -21,15 +21,16 @@ part stands in ``signoff/pending``.
        so VREFP shorts to VREFN on every bottom plate.
      - NOR latch after the comparator. clkgen gates the reference switches with phase 2, D and
        not DB, so an invalid state closes no switch.
-     - ``quant_delay`` stops with an error when D and DB are both high. ``dsm_dc`` at every
-       corner.
+     - ``quant_delay`` stops with an error when D and DB are both high (its error path was
+       tried with a forced threshold). ``dsm_dc`` at every corner.
    * - DR2
      - serious
      - A 1.8 V transmission gate passing 0.9 V does not conduct at ss_cold.
      - Summing nodes at VCMI = VREFP with PMOS switches, bootstrapped switches for the input,
        int2's sampling and the plate shorts.
-     - ``make switches`` (on-resistance at ss_cold, recorded in the switch note). ``dsm_dc`` at
-       ss_cold.
+     - ``make switches`` records every switch kind at ss_cold, tt and ff_hot in
+       ``doc/switches.md``. Every kind conducts at ss_cold, and the plain transmission gate
+       reads 414 kohm there. ``dsm_dc`` at ss_cold.
    * - DR3
      - serious
      - One OTA for both integrators reaches about 24 degrees in int2's hold phase.
@@ -49,7 +50,9 @@ part stands in ``signoff/pending``.
        to one step, 1.15 mV at ff_hot.
      - Trim voltage of about 108 mV, a seventh count that rounds the search, and OTA offset
        within 10 mV at 3 sigma.
-     - Trim bench and ``cal_sim`` (coming later). ``offset_trimmed`` at three corners.
+     - The trim voltage is 109 mV from an 11-segment divider (``benches/trimdac_check.sp``
+       reads 0.508 mV a step at tt). The trim bench, ``cal_sim`` and ``offset_trimmed`` come
+       with the model and the calibration logic.
    * - DR6
      - serious
      - A 5 uV flicker line needs input devices large enough to break the 180 ns settling
@@ -67,7 +70,7 @@ part stands in ``signoff/pending``.
      - minor
      - The settling bench without the trim array is about 15% too fast.
      - The settling bench holds trimdac at code 63.
-     - ``int1_settle``.
+     - ``int1_settle`` holds trimdac at code 63.
    * - DR9
      - minor
      - With a2 = 0.5 int2 passes its swing at -1 dBFS, and above 0.8 FS DC it runs away.
@@ -77,7 +80,8 @@ part stands in ``signoff/pending``.
      - minor
      - Trim top plates on the summing nodes give back in phase 1 the charge of phase 2.
      - Trim top plates on Cs1's top plates. The kT/C of the array is in the noise budget.
-     - The trim bench checks codes 0 and 63 (coming later).
+     - ``benches/trimdac_check.sp`` reads -16.27 mV at code 0 and +15.71 mV at code 63 at tt.
+       The trim bench of the model comes later.
    * - DR11
      - serious
      - Cs2's bottom plates returning to VREFN push common-mode charge into int2 and lift its
@@ -93,3 +97,11 @@ part stands in ``signoff/pending``.
        netlist at ss_cold and the 0.1% limit. Until it passes, the drawn int1 and its
        extracted run stand in the pending list.
      - ``signoff/int1.toml`` (coming with the layout). Pending key ``int1_layout``.
+   * - S1
+     - serious
+     - Found in the first ``dsm_dc`` at tt. Cs2a's bottom plates, shorted together by a
+       bootstrapped switch, float in phase 2. The switch draws about 40 fC from its input each
+       time it closes, and int2's summing nodes settled at 1.14 V instead of 1.2 V.
+     - Each Cs2a plate returns to VCM through its own bootstrapped switch. The phase 2 levels
+       still average 0.9 V, and the coefficients are unchanged.
+     - ``dsm_dc`` prints ``sum2_cm_v`` at every corner (1.198 V at tt).
