@@ -2,35 +2,35 @@
 .include $ROOT/circuits/int1.spice
 .include $ROOT/circuits/int2.spice
 
-* Two copies run the same cycle sequence. After the hold cycles the reference copy is clocked
-* four times slower, so its outputs at the end of each integrating phase are the settled values.
+* Three copies run the same cycle sequence at the same rate. Each reference copy has the
+* integrating phase of one step cycle held 3 periods longer, so its output at the end of that
+* phase is the settled value.
 .param tclk = 390.625n
 .param tstart = 2u
 .param vstep = 0.48
-.param nhold = 40
+.param textra = {3*tclk}
 
 * STIMULUS
-* Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. The next four
-* preset int1 negative, then comes the positive step, six presets positive and the negative
-* step. Controls change a quarter period before their cycle. Event times are written as
-* cycle counts x and placed at t0 + n*tc + (x - n)*s*tc.
-.subckt stimulus clk d db short vip vin vdd tc=390.625n t0=2u n=12 s=1 vs=0.48 vc=0.9
-VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {n})
-VCKB ck cka pulse(0 {vdd} {t0 + n*tc} 1n 1n {s*tc/2 - 1n} {s*tc})
+* Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. Cycles 41 to 44
+* preset int1 negative, cycle 45 is the positive step, cycles 46 to 51 preset it positive and
+* cycle 52 is the negative step. Controls change a quarter period before their cycle. The clock
+* edge that ends cycle k is delayed by dt, and later controls are not moved because nothing
+* after a held phase is read.
+.subckt stimulus clk d db short vip vin vdd tc=390.625n t0=2u k=1000 dt=0 vs=0.48 vc=0.9
+VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {k})
+VCKB ck cka pulse(0 {vdd} {t0 + k*tc + dt} 1n 1n {tc/2 - 1n} {tc})
 RCLK ck clk 50
-VD dd 0 pwl(0 0 {t0 + n*tc} 0 {t0 + n*tc + 1n} {vdd} {t0 + n*tc + 4*s*tc} {vdd}
-+ {t0 + n*tc + 4*s*tc + 1n} 0 {t0 + n*tc + 11*s*tc} 0 {t0 + n*tc + 11*s*tc + 1n} {vdd})
+VD dd 0 pwl(0 0 {t0 + 40*tc} 0 {t0 + 40*tc + 1n} {vdd} {t0 + 44*tc} {vdd} {t0 + 44*tc + 1n} 0
++ {t0 + 51*tc} 0 {t0 + 51*tc + 1n} {vdd})
 RD dd d 1k
-VDB ddb 0 pwl(0 0 {t0 + n*tc + 4*s*tc} 0 {t0 + n*tc + 4*s*tc + 1n} {vdd}
-+ {t0 + n*tc + 11*s*tc} {vdd} {t0 + n*tc + 11*s*tc + 1n} 0)
+VDB ddb 0 pwl(0 0 {t0 + 44*tc} 0 {t0 + 44*tc + 1n} {vdd} {t0 + 51*tc} {vdd} {t0 + 51*tc + 1n} 0)
 RDB ddb db 1k
-VSH sh 0 pwl(0 {vdd} {t0 + n*tc + 3.75*s*tc} {vdd} {t0 + n*tc + 3.75*s*tc + 1n} 0
-+ {t0 + n*tc + 4.75*s*tc} 0 {t0 + n*tc + 4.75*s*tc + 1n} {vdd}
-+ {t0 + n*tc + 10.75*s*tc} {vdd} {t0 + n*tc + 10.75*s*tc + 1n} 0)
+VSH sh 0 pwl(0 {vdd} {t0 + 43.75*tc} {vdd} {t0 + 43.75*tc + 1n} 0 {t0 + 44.75*tc} 0
++ {t0 + 44.75*tc + 1n} {vdd} {t0 + 50.75*tc} {vdd} {t0 + 50.75*tc + 1n} 0)
 RSH sh short 1k
-VIP ip 0 pwl(0 {vc + vs/2} {t0 + n*tc + 10.75*s*tc} {vc + vs/2} {t0 + n*tc + 10.75*s*tc + 1n} {vc - vs/2})
+VIP ip 0 pwl(0 {vc + vs/2} {t0 + 50.75*tc} {vc + vs/2} {t0 + 50.75*tc + 1n} {vc - vs/2})
 RIP ip vip 1k
-VIN in 0 pwl(0 {vc - vs/2} {t0 + n*tc + 10.75*s*tc} {vc - vs/2} {t0 + n*tc + 10.75*s*tc + 1n} {vc + vs/2})
+VIN in 0 pwl(0 {vc - vs/2} {t0 + 50.75*tc} {vc - vs/2} {t0 + 50.75*tc + 1n} {vc + vs/2})
 RIN in vin 1k
 .ends stimulus
 
@@ -64,30 +64,31 @@ CQP o2p 0 20f
 CQN o2n 0 20f
 .ends copy
 
-XSD clk d db short vip vin vdd stimulus tc={tclk} t0={tstart} n={nhold} s=1 vs={vstep} vc={vcm}
+XSD clk d db short vip vin vdd stimulus tc={tclk} t0={tstart} vs={vstep} vc={vcm}
 XDUT clk d db short vip vin refp refn cm vdd copy
-XSR clkr dr dbr shortr vipr vinr vdd stimulus tc={tclk} t0={tstart} n={nhold} s=4 vs={vstep} vc={vcm}
-XREF clkr dr dbr shortr vipr vinr refp refn cm vdd copy
+XSA clka da dba shorta vipa vina vdd stimulus tc={tclk} t0={tstart} k=45 dt={textra} vs={vstep} vc={vcm}
+XREFA clka da dba shorta vipa vina refp refn cm vdd copy
+XSB clkb db_ dbb shortb vipb vinb vdd stimulus tc={tclk} t0={tstart} k=52 dt={textra} vs={vstep} vc={vcm}
+XREFB clkb db_ dbb shortb vipb vinb refp refn cm vdd copy
 
 .control
 set num_threads=1
-save v(xdut.o1p) v(xdut.o1n) v(xref.o1p) v(xref.o1n)
-tran 1n 36.5u
+save v(xdut.o1p) v(xdut.o1n) v(xrefa.o1p) v(xrefa.o1n) v(xrefb.o1p) v(xrefb.o1n)
+tran 1n 23.6u
 
 * END OF THE INTEGRATING PHASE
 * The sample is taken 1 ns before CLK rises, a little ahead of the real end of phase 2.
 let tc = 390.625n
-let tbase = 2u + 40*tc
+let hold = 3*tc
 let diff = v(xdut.o1p) - v(xdut.o1n)
-let diffr = v(xref.o1p) - v(xref.o1n)
-let tpreset1 = tbase + 4*tc - 1n
-let tstep1 = tbase + 5*tc - 1n
-let tpreset2 = tbase + 11*tc - 1n
-let tstep2 = tbase + 12*tc - 1n
-let rpreset1 = tbase + 4*4*tc - 1n
-let rstep1 = tbase + 4*5*tc - 1n
-let rpreset2 = tbase + 4*11*tc - 1n
-let rstep2 = tbase + 4*12*tc - 1n
+let diffa = v(xrefa.o1p) - v(xrefa.o1n)
+let diffb = v(xrefb.o1p) - v(xrefb.o1n)
+let tpreset1 = 2u + 44*tc - 1n
+let tstep1 = 2u + 45*tc - 1n
+let tpreset2 = 2u + 51*tc - 1n
+let tstep2 = 2u + 52*tc - 1n
+let rstep1 = tstep1 + hold
+let rstep2 = tstep2 + hold
 let vpos = 1e9
 let vposr = 1e9
 let vposr0 = 1e9
@@ -95,11 +96,11 @@ let vneg = 1e9
 let vnegr = 1e9
 let vnegr0 = 1e9
 meas tran vpos find diff at=$&tstep1
-meas tran vposr find diffr at=$&rstep1
-meas tran vposr0 find diffr at=$&rpreset1
+meas tran vposr find diffa at=$&rstep1
+meas tran vposr0 find diff at=$&tpreset1
 meas tran vneg find diff at=$&tstep2
-meas tran vnegr find diffr at=$&rstep2
-meas tran vnegr0 find diffr at=$&rpreset2
+meas tran vnegr find diffb at=$&rstep2
+meas tran vnegr0 find diff at=$&tpreset2
 if vpos gt 1e8 or vposr gt 1e8 or vposr0 gt 1e8 or vneg gt 1e8 or vnegr gt 1e8 or vnegr0 gt 1e8
   echo "error: a sample of the settling run did not run"
   quit 1

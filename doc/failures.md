@@ -57,3 +57,9 @@ named where it was a bench of the project.
   wrote a file. Comparisons now use `gt` and `lt` inside `if`.
 - **Mismatch differed between scratch runs and signoff.** signoff runs ngspice in the `hsa`
   compatibility mode, which scratch runs did not set.
+- **Settling read 0.17% to 0.34% after a faster settling bench.** The first `int1_settle` clocked
+  its reference copy four times slower over the whole run and took 20 minutes. Slowing the
+  reference only after the hold cycles made it differ from the copy under test by about 0.45 mV
+  at both steps, whichever their sign, so the figure measured a change of clock rate, not
+  settling. Each reference copy now runs at the same rate and holds only the measured
+  integrating phase 3 periods longer. The run reads 0.0022% at ss_cold in 9 minutes.
