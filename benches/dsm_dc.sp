@@ -1,4 +1,4 @@
-* dsm_dc: whole modulator from a supply ramp, +300 mV differential DC input, TRIM = 32
+Whole modulator from a supply ramp, +300 mV differential DC input, trim code 32
 .include $ROOT/circuits/dsm.spice
 
 .param tclk = 390.625n

@@ -1,4 +1,4 @@
-* int1_settle: first integrator with int2 as load, D forced, largest step of each sign
+First integrator settling with int2 as load, D forced, largest step of each sign
 .include $ROOT/circuits/int1.spice
 .include $ROOT/circuits/int2.spice
 
@@ -11,26 +11,27 @@
 .param textra = {3*tclk}
 
 * STIMULUS
-* Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. Cycles 41 to 44
-* preset int1 negative, cycle 45 is the positive step, cycles 46 to 51 preset it positive and
-* cycle 52 is the negative step. Controls change a quarter period before their cycle. The clock
+* Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. Cycles 41 to 46
+* preset int1 to its negative swing limit, cycle 47 is the positive step, cycles 48 to 55 preset
+* it to the positive limit and cycle 56 is the negative step. Each step starts at the limit that
+* its first kick drives the output towards. Controls change a quarter period before their cycle. The clock
 * edge that ends cycle k is delayed by dt, and later controls are not moved because nothing
 * after a held phase is read.
 .subckt stimulus clk d db short vip vin vdd tc=390.625n t0=2u k=1000 dt=0 vs=0.48 vc=0.9
 VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {k})
 VCKB ck cka pulse(0 {vdd} {t0 + k*tc + dt} 1n 1n {tc/2 - 1n} {tc})
 RCLK ck clk 50
-VD dd 0 pwl(0 0 {t0 + 40*tc} 0 {t0 + 40*tc + 1n} {vdd} {t0 + 44*tc} {vdd} {t0 + 44*tc + 1n} 0
-+ {t0 + 51*tc} 0 {t0 + 51*tc + 1n} {vdd})
+VD dd 0 pwl(0 0 {t0 + 40*tc} 0 {t0 + 40*tc + 1n} {vdd} {t0 + 46*tc} {vdd} {t0 + 46*tc + 1n} 0
++ {t0 + 55*tc} 0 {t0 + 55*tc + 1n} {vdd})
 RD dd d 1k
-VDB ddb 0 pwl(0 0 {t0 + 44*tc} 0 {t0 + 44*tc + 1n} {vdd} {t0 + 51*tc} {vdd} {t0 + 51*tc + 1n} 0)
+VDB ddb 0 pwl(0 0 {t0 + 46*tc} 0 {t0 + 46*tc + 1n} {vdd} {t0 + 55*tc} {vdd} {t0 + 55*tc + 1n} 0)
 RDB ddb db 1k
-VSH sh 0 pwl(0 {vdd} {t0 + 43.75*tc} {vdd} {t0 + 43.75*tc + 1n} 0 {t0 + 44.75*tc} 0
-+ {t0 + 44.75*tc + 1n} {vdd} {t0 + 50.75*tc} {vdd} {t0 + 50.75*tc + 1n} 0)
+VSH sh 0 pwl(0 {vdd} {t0 + 45.75*tc} {vdd} {t0 + 45.75*tc + 1n} 0 {t0 + 46.75*tc} 0
++ {t0 + 46.75*tc + 1n} {vdd} {t0 + 54.75*tc} {vdd} {t0 + 54.75*tc + 1n} 0)
 RSH sh short 1k
-VIP ip 0 pwl(0 {vc + vs/2} {t0 + 50.75*tc} {vc + vs/2} {t0 + 50.75*tc + 1n} {vc - vs/2})
+VIP ip 0 pwl(0 {vc + vs/2} {t0 + 54.75*tc} {vc + vs/2} {t0 + 54.75*tc + 1n} {vc - vs/2})
 RIP ip vip 1k
-VIN in 0 pwl(0 {vc - vs/2} {t0 + 50.75*tc} {vc - vs/2} {t0 + 50.75*tc + 1n} {vc + vs/2})
+VIN in 0 pwl(0 {vc - vs/2} {t0 + 54.75*tc} {vc - vs/2} {t0 + 54.75*tc + 1n} {vc + vs/2})
 RIN in vin 1k
 .ends stimulus
 
@@ -66,15 +67,15 @@ CQN o2n 0 20f
 
 XSD clk d db short vip vin vdd stimulus tc={tclk} t0={tstart} vs={vstep} vc={vcm}
 XDUT clk d db short vip vin refp refn cm vdd copy
-XSA clka da dba shorta vipa vina vdd stimulus tc={tclk} t0={tstart} k=45 dt={textra} vs={vstep} vc={vcm}
+XSA clka da dba shorta vipa vina vdd stimulus tc={tclk} t0={tstart} k=47 dt={textra} vs={vstep} vc={vcm}
 XREFA clka da dba shorta vipa vina refp refn cm vdd copy
-XSB clkb db_ dbb shortb vipb vinb vdd stimulus tc={tclk} t0={tstart} k=52 dt={textra} vs={vstep} vc={vcm}
+XSB clkb db_ dbb shortb vipb vinb vdd stimulus tc={tclk} t0={tstart} k=56 dt={textra} vs={vstep} vc={vcm}
 XREFB clkb db_ dbb shortb vipb vinb refp refn cm vdd copy
 
 .control
 set num_threads=1
 save v(xdut.o1p) v(xdut.o1n) v(xrefa.o1p) v(xrefa.o1n) v(xrefb.o1p) v(xrefb.o1n)
-tran 1n 23.6u
+tran 1n 25.2u
 
 * END OF THE INTEGRATING PHASE
 * The sample is taken 1 ns before CLK rises, a little ahead of the real end of phase 2.
@@ -83,10 +84,10 @@ let hold = 3*tc
 let diff = v(xdut.o1p) - v(xdut.o1n)
 let diffa = v(xrefa.o1p) - v(xrefa.o1n)
 let diffb = v(xrefb.o1p) - v(xrefb.o1n)
-let tpreset1 = 2u + 44*tc - 1n
-let tstep1 = 2u + 45*tc - 1n
-let tpreset2 = 2u + 51*tc - 1n
-let tstep2 = 2u + 52*tc - 1n
+let tpreset1 = 2u + 46*tc - 1n
+let tstep1 = 2u + 47*tc - 1n
+let tpreset2 = 2u + 55*tc - 1n
+let tstep2 = 2u + 56*tc - 1n
 let rstep1 = tstep1 + hold
 let rstep2 = tstep2 + hold
 let vpos = 1e9

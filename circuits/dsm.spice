@@ -1,4 +1,3 @@
-* Second-order single-bit switched-capacitor delta-sigma modulator
 .include int1.spice
 .include int2.spice
 

@@ -1,4 +1,3 @@
-* First integrator: ota1 with its sampling network, Cs1 = 2 pF and Ci1 = 8 pF per side
 .subckt int1 VINP VINN OUTP OUTN TRP TRN VREFP VREFN VCM
 + P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB FD FDB FN FNB
 + VBN VBNC VBP VBPC VDD VSS

@@ -1,4 +1,3 @@
-* Second integrator: ota2 with Cs2a = Cs2b = 0.25 pF and Ci2 = 2 pF per side
 .subckt int2 INP INN OUTP OUTN VREFP VREFN VCM
 + P1 P1B P1E P1EB P2 P2B P2E P2EB FD FDB FN FNB
 + VBN VBNC VBP VBPC VDD VSS

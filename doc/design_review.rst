@@ -36,14 +36,16 @@ part stands in ``signoff/pending``.
      - One OTA for both integrators reaches about 24 degrees in int2's hold phase.
      - Separate ota1 and ota2, ota2 at about a third of the current. Both phase networks are
        tested.
-     - ``int1_loop`` and ``int2_loop`` print both margins once for each phase.
+     - ``int1_loop`` and ``int2_loop`` print both margins once for each phase. ota2 has
+       68.8 degrees at worst (ff_hot, phase 1) in ``signoff run signoff/dsm.toml``.
    * - DR4
      - serious
      - In an AC deck the summing nodes and CMO see only capacitors, so the DC point is
        arbitrary and a margin read at a rail looks good.
      - Bench-only inductors hold the DC point and the bench checks it.
      - ``int1_loop`` and ``int2_loop`` stop with an error beyond 20 mV of 0.9 V at the outputs
-       or 1.2 V at the summing nodes.
+       or 1.2 V at the summing nodes. The check stopped a run twice while the benches were
+       written (see the failure notes).
    * - DR5
      - serious
      - A 125 mV trim voltage gives 0.58 mV to 0.62 mV steps, and a keep-or-clear search leaves up
@@ -64,8 +66,9 @@ part stands in ``signoff/pending``.
      - The output kicks the wrong way at the start of phase 2, so ota1 travels 0.52 V, and a
        59 degree cell settles in 182 ns to 199 ns.
      - Design for 18 MHz and 65 degrees with the slew budget over 0.52 V.
-     - ``int1_settle`` presets int1 to its swing limit and applies the largest step of each
-       sign.
+     - ``int1_settle`` presets int1 to -0.71 V and +0.81 V and applies the largest steps,
+       +0.28 V and -0.27 V. It reads 0.0019% at ss_cold on the schematic. The extracted run
+       comes with the layout.
    * - DR8
      - minor
      - The settling bench without the trim array is about 15% too fast.
@@ -88,7 +91,8 @@ part stands in ``signoff/pending``.
        summing nodes about 0.3 V.
      - Every bottom-plate pair returns to levels whose mean is 0.9 V. int2 has Cs2a (shorted)
        and Cs2b (reference).
-     - ``dsm_dc`` prints the summing-node and output common modes at every corner.
+     - ``dsm_dc`` prints the summing-node and output common modes at every corner. The
+       summing nodes sit within 5 mV of 1.2 V at all three corners.
    * - R2.1
      - serious
      - The settling row is judged in the schematic configuration. A schematic int1 at 0.06%

@@ -62,4 +62,8 @@ named where it was a bench of the project.
   reference only after the hold cycles made it differ from the copy under test by about 0.45 mV
   at both steps, whichever their sign, so the figure measured a change of clock rate, not
   settling. Each reference copy now runs at the same rate and holds only the measured
-  integrating phase 3 periods longer. The run reads 0.0022% at ss_cold in 9 minutes.
+  integrating phase 3 periods longer. The run reads 0.0019% at ss_cold in 13 minutes.
+- **Positive step started 0.3 V short of the swing limit.** The hold cycles leave D and DB low, so
+  int1 drifts to about +0.19 V before the presets, and four presets reached only -0.41 V. Six
+  presets now reach -0.71 V and eight reach +0.81 V, so each step starts at the limit that its
+  first kick drives the output towards.
