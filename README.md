@@ -23,6 +23,37 @@ reference, so a +300 mV input gives a ones density of 0.75.
 Every analog block is a SPICE subcircuit on SKY130 devices, one block a file in `circuits/`.
 The integrators sample on phase 1 (CLK high) and integrate on phase 2 (CLK low).
 
+## Results
+
+Every figure below is from the schematic (view: schematic, with estimated wire loads and kit
+junction areas), simulated in ngspice through `signoff`. The run is named as the command that
+made it. Rows that are not built yet are listed in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| ones density, +300 mV DC (ones_tt, ones) | 0.725 to 0.775 | 0.750 | 0.750 | 0.755 | `signoff sim signoff/dsm.toml dsm_dc` |
+| supply current (idd) | at most 560 uA at tt | 239 uA | 229 uA | 254 uA | `signoff sim signoff/dsm.toml dsm_dc` |
+| int1 settling error, both step signs (settle) | at most 0.1% at ss_cold | | 0.0014%, 0.0019% | | `signoff sim signoff/dsm.toml int1_settle --corner ss_cold` |
+| ota1 phase margin, phase 1 and 2 (pm_ota1) | at least 55 deg | 75.6, 90.4 | 78.3, 95.7 | 73.7, 87.0 | `signoff run signoff/dsm.toml` |
+| ota1 common-mode margin (pm_cm1) | at least 50 deg | 94.8, 100.1 | 95.1, 105.3 | 93.7, 97.4 | `signoff run signoff/dsm.toml` |
+| ota2 phase margin, phase 1 and 2 (pm_ota2) | at least 55 deg | 69.6, 83.2 | 71.0, 86.6 | 68.8, 81.0 | `signoff run signoff/dsm.toml` |
+| ota2 common-mode margin (pm_cm2) | at least 50 deg | 87.4, 94.3 | 85.4, 98.0 | 88.1, 92.8 | `signoff run signoff/dsm.toml` |
+| quantizer decision, +1 mV and -1 mV (tdecide) | at most 4 ns at ss_cold | | 1.397 ns, 1.399 ns | | `signoff run signoff/dsm.toml` |
+| quantizer offset sigma, 30 samples (qoffset_stretch) | stretch, at most 8 mV | 3.59 mV | | | `signoff run signoff/dsm.toml` |
+
+The summing nodes of both integrators sit within 5 mV of 1.2 V and their outputs within 8 mV of
+0.9 V at every corner (`dsm_dc`, which prints them as `sum1_cm_v`, `out1_cm_v`, `sum2_cm_v` and
+`out2_cm_v`). The quantizer decides in 0.93 ns at tt and 0.71 ns at ff_hot
+(`signoff sim signoff/dsm.toml quant_delay`), which no row judges.
+clkgen keeps 7.40 ns of non-overlap between the phases and opens the early phases at least
+1.88 ns ahead at ss_cold (`signoff sim signoff/dsm.toml clkgen_check --corner ss_cold`).
+
+A whole `.ci/run` in a fresh clone gave the same figure for every row and ended in SIGNOFF OPEN
+in 756 s on 8 cores, against an aim of 30 minutes.
+
+The settling row holds only on the schematic here. The specification judges it on the extracted
+layout, so it stays open until int1 is drawn (see below).
+
 ## Ports
 
 | port | direction | function |
@@ -49,32 +80,6 @@ The integrators sample on phase 1 (CLK high) and integrate on phase 2 (CLK low).
 | trimdac | `circuits/trimdac.spice` | 6-bit trim array on Cs1's top plates, typed out by `scripts/trimdac.py` |
 | int1, int2 | `circuits/int1.spice`, `circuits/int2.spice` | integrators around ota1 and ota2 |
 | dsm | `circuits/dsm.spice` | the modulator |
-
-## Results
-
-Every figure below is from the schematic (view: schematic, with estimated wire loads and kit
-junction areas), simulated in ngspice through `signoff`. The run is named as the command that
-made it. Rows that are not built yet are listed in `signoff/pending`.
-
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| ones density, +300 mV DC (ones_tt, ones) | 0.725 to 0.775 | 0.750 | 0.750 | 0.755 | `signoff sim signoff/dsm.toml dsm_dc` |
-| supply current (idd) | at most 560 uA at tt | 239 uA | 229 uA | 254 uA | `signoff sim signoff/dsm.toml dsm_dc` |
-| int1 settling error, both step signs (settle) | at most 0.1% at ss_cold | | 0.0014%, 0.0019% | | `signoff sim signoff/dsm.toml int1_settle --corner ss_cold` |
-| ota1 phase margin, phase 1 and 2 (pm_ota1) | at least 55 deg | 75.6, 90.4 | 78.3, 95.7 | 73.7, 87.0 | `signoff run signoff/dsm.toml` |
-| ota1 common-mode margin (pm_cm1) | at least 50 deg | 94.8, 100.1 | 95.1, 105.3 | 93.7, 97.4 | `signoff run signoff/dsm.toml` |
-| ota2 phase margin, phase 1 and 2 (pm_ota2) | at least 55 deg | 69.6, 83.2 | 71.0, 86.6 | 68.8, 81.0 | `signoff run signoff/dsm.toml` |
-| ota2 common-mode margin (pm_cm2) | at least 50 deg | 87.4, 94.3 | 85.4, 98.0 | 88.1, 92.8 | `signoff run signoff/dsm.toml` |
-| quantizer decision, +1 mV and -1 mV (tdecide) | at most 4 ns at ss_cold | | 1.397 ns, 1.399 ns | | `signoff run signoff/dsm.toml` |
-| quantizer offset sigma, 30 samples (qoffset_stretch) | stretch, at most 8 mV | 3.59 mV | | | `signoff run signoff/dsm.toml` |
-
-The summing nodes of both integrators sit within 5 mV of 1.2 V and their outputs within 8 mV of
-0.9 V at every corner (`dsm_dc`, which prints them as `sum1_cm_v`, `out1_cm_v`, `sum2_cm_v` and
-`out2_cm_v`). The quantizer decides in 0.93 ns at tt and 0.71 ns at ff_hot
-(`signoff sim signoff/dsm.toml quant_delay`), which no row judges.
-
-The settling row holds only on the schematic here. The specification judges it on the extracted
-layout, so it stays open until int1 is drawn (see below).
 
 ## Not built yet
 
@@ -104,7 +109,10 @@ make test     # signoff run on every configuration in signoff/
 make switches # switch on-resistance at each corner, written to doc/switches.md
 ```
 
-`make CORNER=ss_cold` runs the modulator at another corner. `make` and `make test` stop with a
+`make CORNER=ss_cold` runs the modulator at another corner. The block checks that no row judges
+run by name, for example `signoff sim signoff/dsm.toml clkgen_check --corner ss_cold` (phase
+non-overlap and early-phase lead) and `signoff sim signoff/dsm.toml trimdac_check --corner tt`
+(trim charge per code, about 20 minutes). `make` and `make test` stop with a
 message when `$PDK_ROOT`, ngspice or signoff is missing. CI runs `.ci/run`, which installs what
 it needs, runs `make test` and prints the pending list.
 
