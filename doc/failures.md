@@ -49,7 +49,9 @@ named where it was a bench of the project.
   trim check now counts from P1E falling to P2E falling.
 - **Code 32 of the trim array sits at -0.10 mV, and the step into the MSB is 0.36 mV.** Each side
   leaves 0.1 fC to 0.3 fC of the same sign. The cause is not found yet. The trim search absorbs
-  the zero error, and the step error is within the trim nonlinearity budget of 0.15 mV.
+  the zero error. The MSB step is 0.16 mV short of the others, about the 0.15 mV of trim
+  nonlinearity in the offset budget, so it stays open until the trim bench measures it at every
+  corner. `benches/trimdac_check.sp` was run at tt only, on 7 of the 64 codes.
 
 ## Benches
 
