@@ -5,6 +5,8 @@ Whole modulator from a supply ramp, +300 mV differential DC input, trim code 32
 .param tstart = 2u
 .param vdiff = 0.3
 .csparam vhalf_param = {vdd/2}
+.csparam period = {tclk}
+.csparam tbegin = {tstart}
 
 * SUPPLY AND REFERENCES
 VDD vddsrc 0 pwl(0 0 1u {vdd})
@@ -48,9 +50,8 @@ save v(dout) i(vdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.o1p) v(xdut.o1n
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.o2p) v(xdut.o2n)
 tran 1n 89.5u
 
-let period = 390.625n
-let tfirst = 2u + 32*period
-let tlast = 2u + 224*period
+let tfirst = tbegin + 32*period
+let tlast = tbegin + 224*period
 
 * SUPPLY CURRENT
 meas tran iavg avg i(vdd) from=$&tfirst to=$&tlast
@@ -79,7 +80,7 @@ let ones = 0
 let zeros = 0
 let cycle = 33
 while cycle le 224
-  let index = floor((2e-6 + (cycle - 0.25)*390.625e-9)/1e-9 + 0.5)
+  let index = floor((tbegin + (cycle - 0.25)*period)/1e-9 + 0.5)
   if v(dout)[index] gt vhalf
     let ones = ones + 1
   end

@@ -9,14 +9,17 @@ First integrator settling with int2 as load, D forced, largest step of each sign
 .param tstart = 2u
 .param vstep = 0.48
 .param textra = {3*tclk}
+.csparam tc = {tclk}
+.csparam tbegin = {tstart}
+.csparam hold = {textra}
 
 * STIMULUS
 * Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. Cycles 41 to 46
 * preset int1 to its negative swing limit, cycle 47 is the positive step, cycles 48 to 55 preset
 * it to the positive limit and cycle 56 is the negative step. Each step starts at the limit that
-* its first kick drives the output towards. Controls change a quarter period before their cycle. The clock
-* edge that ends cycle k is delayed by dt, and later controls are not moved because nothing
-* after a held phase is read.
+* its first kick drives the output towards. Controls change a quarter period before their
+* cycle. The clock edge that ends cycle k is delayed by dt, and later controls are not moved
+* because nothing after a held phase is read.
 .subckt stimulus clk d db short vip vin vdd tc=390.625n t0=2u k=1000 dt=0 vs=0.48 vc=0.9
 VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {k})
 VCKB ck cka pulse(0 {vdd} {t0 + k*tc + dt} 1n 1n {tc/2 - 1n} {tc})
@@ -79,15 +82,13 @@ tran 1n 25.2u
 
 * END OF THE INTEGRATING PHASE
 * The sample is taken 1 ns before CLK rises, a little ahead of the real end of phase 2.
-let tc = 390.625n
-let hold = 3*tc
 let diff = v(xdut.o1p) - v(xdut.o1n)
 let diffa = v(xrefa.o1p) - v(xrefa.o1n)
 let diffb = v(xrefb.o1p) - v(xrefb.o1n)
-let tpreset1 = 2u + 46*tc - 1n
-let tstep1 = 2u + 47*tc - 1n
-let tpreset2 = 2u + 55*tc - 1n
-let tstep2 = 2u + 56*tc - 1n
+let tpreset1 = tbegin + 46*tc - 1n
+let tstep1 = tbegin + 47*tc - 1n
+let tpreset2 = tbegin + 55*tc - 1n
+let tstep2 = tbegin + 56*tc - 1n
 let rstep1 = tstep1 + hold
 let rstep2 = tstep2 + hold
 let vpos = 1e9

@@ -108,4 +108,7 @@ part stands in ``signoff/pending``.
        time it closes, and int2's summing nodes settled at 1.14 V instead of 1.2 V.
      - Each Cs2a plate returns to VCM through its own bootstrapped switch. The phase 2 levels
        still average 0.9 V, and the coefficients are unchanged.
-     - ``dsm_dc`` prints ``sum2_cm_v`` at every corner (1.198 V at tt).
+     - ``dsm_dc`` prints ``sum2_cm_v`` at every corner (1.198 V at tt). int1's plate short
+       while SHORT draws the same charge, but its plates are driven in phase 2, so only a
+       common-mode step of about 10 mV (estimated, not simulated) reaches int1's summing nodes
+       during the offset search. The calibration runs will measure it.
