@@ -110,5 +110,5 @@ part stands in ``signoff/pending``.
        still average 0.9 V, and the coefficients are unchanged.
      - ``dsm_dc`` prints ``sum2_cm_v`` at every corner (1.198 V at tt). int1's plate short
        while SHORT draws the same charge, but its plates are driven in phase 2, so only a
-       common-mode step of about 10 mV (estimated, not simulated) reaches int1's summing nodes
+       common-mode step of at most about 10 mV (estimated, not simulated) reaches int1's summing nodes
        during the offset search. The calibration runs will measure it.

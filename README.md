@@ -49,7 +49,7 @@ clkgen keeps 7.40 ns of non-overlap between the phases and opens the early phase
 1.88 ns ahead at ss_cold (`signoff sim signoff/dsm.toml clkgen_check --corner ss_cold`).
 
 A whole `.ci/run` in a fresh clone gave the same figure for every row and ended in SIGNOFF OPEN
-in 756 s on 8 cores, against an aim of 30 minutes.
+in 710 s on 8 cores, against an aim of 30 minutes.
 
 The settling row holds only on the schematic here. The specification judges it on the extracted
 layout, so it stays open until int1 is drawn (see below).
