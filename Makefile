@@ -3,10 +3,11 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-env dsm test signoff switches clean
+.PHONY: all check-env dsm test signoff layout layout-png switches crossings clean
 
 all: dsm
 
@@ -20,18 +21,36 @@ check-env:
 dsm: check-env
 	$(SIGNOFF) sim signoff/dsm.toml dsm_dc --corner $(CORNER)
 
+# LAYOUT
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py circuits/int1.spice circuits/ota1.spice circuits/bootsw.spice
+	$(LAYOUT_PYTHON) layout/int1.py $@
+
+# picture of the layout for the documents
+layout-png: build/gds/int1.gds
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< doc/int1_layout.png
+
 # TESTS AND SIGN-OFF
 test: signoff
 
-signoff: check-env
+# The configurations run side by side, each into its own log, which is printed when all are done.
+signoff: check-env layout
 	@mkdir -p build
-	@status=0; \
+	@pids=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  set -o pipefail; \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
+	  $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1 & pids+=($$!); \
 	done; \
+	status=0; \
+	for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+crossings: check-env layout
+	$(PYTHON) scripts/crossings.py
 
 # SWITCH RUN
 switches: check-env

@@ -13,6 +13,10 @@ Rin ind in 50
 
 * SAMPLING CAPACITOR
 Xdut in out ck ckb vdd 0 bootsw
+* wires inside the switch, as int2 carries them
+CWP xdut.cp 0 3f
+CWN xdut.cn 0 12f
+CWG xdut.g 0 2f
 Cs out 0 2p
 
 .control
@@ -85,6 +89,41 @@ echo well_max_v = $&vcp
 meas tran idd avg i(vdd) from=390.625n to=1562.5n
 let idd_ua = -idd*1e6
 echo idd_ua = $&idd_ua
+
+* TIME ABOVE THE SUPPLY MAXIMUM
+* At ff_hot the plate CN undershoots ground by about 90 mV while the switch opens, so a few devices
+* see up to 2.05 V for well under a nanosecond an edge. The total time above 1.99 V over the whole
+* run (four edges of each kind) is printed for the worst device. linearize opens a new plot, so
+* this comes last.
+linearize v(xdut.g) v(xdut.cp) v(xdut.cn) v(xdut.x) v(xdut.z) v(ck) v(ckb) v(vdd) v(in) v(out)
+define wider(u1,u2) (u1+u2+abs(u1-u2))/2
+define across(u1,u2,u3) wider(wider(abs(u1),abs(u2)),abs(u3))
+let g = v(xdut.g)
+let cp = v(xdut.cp)
+let cn = v(xdut.cn)
+let x = v(xdut.x)
+let z = v(xdut.z)
+let step = time[1] - time[0]
+let w_ms = across(g - v(out), g - v(in), v(in) - v(out))
+let w_mc = across(v(ckb), v(ckb) - cn, cn)
+let w_mp = across(g - cp, g - v(vdd), v(vdd) - cp)
+let w_mk = across(v(vdd) - x, v(vdd) - g, g - x)
+let w_md = across(v(ckb), v(ckb) - x, x)
+let w_mu = across(v(ck) - v(vdd), v(ck) - z, z - v(vdd))
+let w_mt = across(z - cp, z - g, g - cp)
+let w_mb = across(g - v(in), g - cn, cn - v(in))
+let w_my = across(v(ck) - cn, v(ck) - z, z - cn)
+let w_mz = across(g - cn, g - z, z - cn)
+let w_cb = abs(cp - cn)
+let over_ns = 0
+foreach device ms mc mp mk md mu mt mb my mz cb
+  let above = w_$device gt 1.99
+  let span = mean(above)*length(above)*step*1e9
+  if span gt over_ns
+    let over_ns = span
+  end
+end
+echo over_ns = $&over_ns
 .endc
 
 .end

@@ -4,23 +4,17 @@ Whole modulator from a supply ramp, +300 mV differential DC input, trim code 32
 .param tclk = 390.625n
 .param tstart = 2u
 .param vdiff = 0.3
+.param vband = 12m
 .csparam vhalf_param = {vdd/2}
 .csparam period = {tclk}
 .csparam tbegin = {tstart}
+.csparam band = {vband}
 
-* SUPPLY AND REFERENCES
-VDD vddsrc 0 pwl(0 0 1u {vdd})
-RDD vddsrc vdd 0.5
-VREFP refpsrc 0 {vrefp}
-RREFP refpsrc refp 10
-CREFP refp 0 1n
-VREFN refnsrc 0 {vrefn}
-RREFN refnsrc refn 10
-CREFN refn 0 1n
-VCM cmsrc 0 {vcm}
-RCM cmsrc cm 10
-CCM cm 0 1n
-IBIAS vdd ibias {ibias}
+* The dual strong-arm integrates a small difference for about a nanosecond, and at the default
+* reltol of 1e-3 its nodes err by more than that, so a quarter of the decisions went against int2.
+.options reltol=1e-4
+
+.include $ROOT/benches/dsm_harness.inc
 
 * INPUT
 * A bridge of about 1 kohm drives each input.
@@ -28,21 +22,6 @@ VINP inpsrc 0 {vcm + vdiff/2}
 RINP inpsrc inp 1k
 VINN innsrc 0 {vcm - vdiff/2}
 RINN innsrc inn 1k
-
-* CLOCK AND CONTROLS
-VCLK clksrc 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
-RCLK clksrc clk 50
-RSHORT short 0 1k
-RT5 trim5 vdd 1k
-RT4 trim4 0 1k
-RT3 trim3 0 1k
-RT2 trim2 0 1k
-RT1 trim1 0 1k
-RT0 trim0 0 1k
-
-* MODULATOR
-XDUT vdd 0 inp inn refp refn cm ibias clk short trim5 trim4 trim3 trim2 trim1 trim0 dout dsm
-CDOUT dout 0 1p
 
 .control
 set num_threads=1
@@ -74,18 +53,29 @@ echo "out2_cm_v = $&out2_cm"
 
 * ONES OVER CYCLES 33 TO 224
 * DOUT is read on a 1 ns grid late in phase 2, a quarter period before the next decision.
-linearize v(dout)
+* That bit was decided at the start of the cycle on int2's output as held 1 ns before CLK
+* rose. A decision counts against int2 when int2 sat beyond the offset band the other way.
+linearize v(dout) v(xdut.o2p) v(xdut.o2n)
 let vhalf = vhalf_param
+let o2diff = v(xdut.o2p) - v(xdut.o2n)
 let ones = 0
 let zeros = 0
+let against = 0
 let cycle = 33
 while cycle le 224
   let index = floor((tbegin + (cycle - 0.25)*period)/1e-9 + 0.5)
+  let held = floor((tbegin + (cycle - 1)*period)/1e-9 + 0.5) - 1
   if v(dout)[index] gt vhalf
     let ones = ones + 1
+    if o2diff[held] lt -band
+      let against = against + 1
+    end
   end
   if v(dout)[index] lt vhalf
     let zeros = zeros + 1
+    if o2diff[held] gt band
+      let against = against + 1
+    end
   end
   let cycle = cycle + 1
 end
@@ -96,5 +86,6 @@ if count ne 192
 end
 let density = ones/count
 echo "ones = $&density"
+echo "against_int2 = $&against"
 .endc
 .end

@@ -19,6 +19,16 @@ XBA iba vbna vbnca vbpa vbpca vdd 0 bias
 
 * P1 = VDD, P1B = 0, P2 = 0, P2B = VDD
 XOTAA gna gpa opa ona cmoa cmia vcma vdd 0 0 vdd vbna vbnca vbpa vbpca vdd 0 ota1
+* ota1 wires, as ota2 carries them inside
+CWOTAAOUTP opa 0 20f
+CWOTAAOUTN ona 0 20f
+CWOTAAFOLDP xotaa.foldp 0 10f
+CWOTAAFOLDN xotaa.foldn 0 10f
+CWOTAASINKP xotaa.sinkp 0 5f
+CWOTAASINKN xotaa.sinkn 0 5f
+CWOTAATAIL xotaa.tail 0 10f
+CWOTAACMO cmoa 0 10f
+CWOTAACMI cmia 0 5f
 
 * differential probe, antisymmetric, between summing node and gate
 VTPA gpa spa DC 0 AC 0
@@ -44,9 +54,8 @@ XMTCPA tpa 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=2
 XMTCNA tna 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCSPA tpa bpa sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCSNA tna bna sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* trim array, 63 units of 9.25 fF a side
-XCTPA tpa vrpa sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
-XCTNA tna vrpa sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+* trim array as drawn, code 32, with the phase 1 levels on its controls
+XTRIMA vdd 0 0 0 0 0 vrpa vrna vdd 0 0 vdd tpa tna vdd 0 trimdac
 CWTPA tpa 0 80f
 CWTNA tna 0 80f
 
@@ -107,6 +116,16 @@ XBB ibb vbnb vbncb vbpb vbpcb vdd 0 bias
 
 * P1 = 0, P1B = VDD, P2 = VDD, P2B = 0
 XOTAB gnb gpb opb onb cmob cmib vcmb 0 vdd vdd 0 vbnb vbncb vbpb vbpcb vdd 0 ota1
+* ota1 wires, as ota2 carries them inside
+CWOTABOUTP opb 0 20f
+CWOTABOUTN onb 0 20f
+CWOTABFOLDP xotab.foldp 0 10f
+CWOTABFOLDN xotab.foldn 0 10f
+CWOTABSINKP xotab.sinkp 0 5f
+CWOTABSINKN xotab.sinkn 0 5f
+CWOTABTAIL xotab.tail 0 10f
+CWOTABCMO cmob 0 10f
+CWOTABCMI cmib 0 5f
 
 VTPB gpb spb DC 0 AC 0
 ITPB 0 gpb DC 0 AC 0
@@ -129,8 +148,8 @@ XMTCPB tpb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 XMTCNB tnb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCSPB tpb bpb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCSNB tnb bnb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCTPB tpb vrpb sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
-XCTNB tnb vrpb sky130_fd_pr__cap_mim_m3_1 w=16.92 l=16.92
+* The trim units' bottom plates sit behind their switches on the divider taps, as in the circuit.
+XTRIMB vdd 0 0 0 0 0 vrpb vrnb 0 vdd vdd 0 tpb tnb vdd 0 trimdac
 CWTPB tpb 0 80f
 CWTNB tnb 0 80f
 

@@ -1,5 +1,9 @@
 First integrator settling with int2 as load, D forced, largest step of each sign
-.include $ROOT/circuits/int1.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/clkgen.spice
+.include $ROOT/circuits/trimdac.spice
+.include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/ota2.spice
 .include $ROOT/circuits/int2.spice
 
 * Three copies run the same cycle sequence at the same rate. Each reference copy has the

@@ -50,6 +50,9 @@ Vckb ckbd 0 pulse({vdd} 0 195.3n 1n 1n 189n 390.625n)
 Rck ckd ck 100
 Rckb ckbd ckb 100
 Xboot inb outb ck ckb vdd 0 bootsw
+CWP xboot.cp 0 3f
+CWN xboot.cn 0 12f
+CWG xboot.g 0 2f
 Cboot outb 0 2p
 
 .control

@@ -5,9 +5,6 @@ XMS IN G OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * BOOST CAPACITOR
 XCB CP CN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about ten times the gate load
-CCP CP VSS 3f
-CCN CN VSS 12f ; bottom plate to substrate and wire
-CG G VSS 2f
 
 * OFF PHASE
 XMC CN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow on purpose, lets G fall first

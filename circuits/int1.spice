@@ -15,8 +15,9 @@ XMRNP BN FNB VREFP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XMRNN BN FD VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror of XMRPN
 
 * SAMPLING CAPACITORS
-XCSP TRP BP sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF, a1 = b1 = 0.25
-XCSN TRN BN sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF
+* Units of 0.5 pF, so that Cs1 and Ci1 share one common-centroid array.
+XCSP TRP BP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; 2 pF, a1 = b1 = 0.25
+XCSN TRN BN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; 2 pF
 
 * TOP PLATES
 * Top plates leave VCMI on the early phase, so the sample is taken on the bottom plates' edge.
@@ -27,19 +28,10 @@ XMTSN TRN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 
 * INTEGRATING CAPACITORS
 * SUMP takes the VINP path and feeds back from OUTP, so it is the inverting input of ota1.
-XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; 8 pF
-XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; 8 pF
+XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
+XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
 
 * AMPLIFIER
 XOTA SUMN SUMP OUTP OUTN CMFB CMFB VCM P1 P1B P2 P2B VBN VBNC VBP VBPC VDD VSS ota1
 
-* WIRE LOAD ESTIMATES
-CWSP SUMP VSS 60f
-CWSN SUMN VSS 60f
-CWTP TRP VSS 80f
-CWTN TRN VSS 80f
-CWBP BP VSS 80f
-CWBN BN VSS 80f
-CWOP OUTP VSS 100f
-CWON OUTN VSS 100f
 .ends int1

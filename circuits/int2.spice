@@ -51,4 +51,25 @@ CWBP BBP VSS 20f
 CWBN BBN VSS 20f
 CWOP OUTP VSS 50f
 CWON OUTN VSS 50f
+
+* Wires inside each bootstrapped switch. bootsw itself holds devices only, because int1 draws it.
+* The boost plate's bottom side carries about 12 fF of its own to the substrate.
+CWAPP xsap.cp VSS 3f
+CWAPN xsap.cn VSS 12f
+CWAPG xsap.g VSS 2f
+CWANP xsan.cp VSS 3f
+CWANN xsan.cn VSS 12f
+CWANG xsan.g VSS 2f
+CWBPP xsbp.cp VSS 3f
+CWBPN xsbp.cn VSS 12f
+CWBPG xsbp.g VSS 2f
+CWBNP xsbn.cp VSS 3f
+CWBNN xsbn.cn VSS 12f
+CWBNG xsbn.g VSS 2f
+CWVPP xsvp.cp VSS 3f
+CWVPN xsvp.cn VSS 12f
+CWVPG xsvp.g VSS 2f
+CWVNP xsvn.cp VSS 3f
+CWVNN xsvn.cn VSS 12f
+CWVNG xsvn.g VSS 2f
 .ends int2

@@ -100,7 +100,8 @@ part stands in ``signoff/pending``.
      - int1 gets its own configuration of kind analog with ``int1_settle`` on the extracted
        netlist at ss_cold and the 0.1% limit. Until it passes, the drawn int1 and its
        extracted run stand in the pending list.
-     - ``signoff/int1.toml`` (coming with the layout). Pending key ``int1_layout``.
+     - ``signoff/int1.toml`` of kind analog runs ``int1_settle`` on the extracted int1 at
+       ss_cold, with DRC and LVS.
    * - S1
      - serious
      - Found in the first ``dsm_dc`` at tt. Cs2a's bottom plates, shorted together by a
@@ -112,3 +113,86 @@ part stands in ``signoff/pending``.
        while SHORT draws the same charge, but its plates are driven in phase 2, so only a
        common-mode step of at most about 10 mV (estimated, not simulated) reaches int1's summing nodes
        during the offset search. The calibration runs will measure it.
+   * - DR12
+     - serious
+     - Kit devices written with ``m=N`` drew the mismatch of one finger, because ngspice's ``m``
+       leaves ``mult`` at 1. ota1's offset sigma read 11.4 mV at its input (worst 22 mV).
+     - Every kit device with ``m=N`` carries ``mult=N`` (``scripts/ota.py``, bias, int1's
+       capacitor units).
+     - A 20-seed ota1 offset run at three corners before and after (failure notes: 11.4 mV,
+       then 2.2 mV on the first-cut sizes, 0.29 mV resized). ``int1_offset`` with 20 samples at
+       each corner, row ``int1_offset_range``.
+   * - DR13
+     - serious
+     - ota1's CMFB sinks gave most of its flicker noise, 30.7 uV at the modulator input at tt
+       against 8 uV budgeted.
+     - Long, large sinks and sources with a low gm per current, the CMFB steering 8 of 18 sink
+       units, the input pair at 512 um2 a device.
+     - ``ota1_noise`` at every corner, row ``ota1_flicker`` at 8 uV (6.3 uV to 6.7 uV).
+   * - DR14
+     - serious
+     - The folding sources had 2.15 times the input pair's gm, so ota1's thermal noise was about
+       four times the pair's.
+     - Sources at 0.68 times and sinks at 0.18 times the pair's gm. A 1.15 pF load across the
+       outputs holds the noise bandwidth near 35 MHz.
+     - ``ota1_noise`` at every corner, row ``ota1_thermal`` at 8 uV (5.5 uV to 6.8 uV).
+   * - DR15
+     - minor
+     - ``int1_loop`` carried the trim array as one capacitor to VREFP.
+     - The bench holds the real ``trimdac`` at code 32 with the phase's control levels.
+     - ``int1_loop`` at every corner. On the first-cut ota1 the phase 2 margin rose by 0.6 to
+       2.1 degrees, so the lumped capacitor had understated it.
+   * - DR16
+     - minor
+     - ``trimdac_check`` went on after a failed phase-edge measure.
+     - Replaced by ``trim_array``, which uses no ``meas`` and stops with an error when a window
+       edge lies past the run or inside phase 2, or when Cs1 reads outside 1.5 pF to 2.5 pF.
+     - ``trim_array`` at every corner. The error path was tried on a copy cut to 2 us.
+   * - DR17
+     - minor
+     - ``bootsw_stress`` allowed 2.08 V, and XMU read 2.04 V at ff_hot.
+     - No change to the switch. The stress is written down: up to 2.045 V on XMU, XMP, XMT and
+       XMK while the switch opens, because CN undershoots ground by about 90 mV, for 1 ns in all
+       over four cycles at 1.98 V and 85 C.
+     - ``bootsw_stress`` prints ``over_ns``, the longest time any device spends above 1.99 V.
+   * - DR18
+     - serious
+     - The dual strong-arm decided 1 mV in 1.13 ns and 10 uV in 2.96 ns at ss_cold, against 0.88 ns
+       and 1.49 ns for a plain strong-arm of the same input pair and tail.
+     - Low-threshold devices in the second latch (PMOS input and cross-coupled pairs, NMOS pair of
+       1.5 um) and in the first latch, smaller reset holders and a wider NOR latch.
+     - ``quant_compare`` at ss_cold, rows ``quant_vs_plain_1mv`` and ``quant_vs_plain_10uv``
+       (lead of 0.058 ns and 0.230 ns). At tt and ff_hot the dual strong-arm is still 37 ps to
+       55 ps behind, which no row judges. ``quant_delay`` and ``quant_offset`` at every corner.
+   * - DR19
+     - serious
+     - At the default reltol the quantizer decided against int2's output in 46 of 192 judged
+       cycles of ``dsm_dc`` at tt, while the ones density read right.
+     - ``dsm_dc`` and ``dsm_overload`` run at ``reltol=1e-4``, which costs 1.9 times the run time.
+       The settling and trim benches force D and read no decision, so they keep the default.
+     - ``dsm_dc`` prints ``against_int2``, the cycles whose decision went against int2 beyond
+       12 mV (about three quantizer offset sigmas), held at zero at every corner by the row
+       ``decisions``.
+   * - L0
+     - serious
+     - Found in the first extracted ``int1_settle`` (0.376% at ss_cold). Long devices drawn with
+       fewer, wider fingers pass LVS on total width, but their narrow-width effects differ from
+       bias's units, and ota1's outputs sat 0.25 V low.
+     - Every finger is one schematic unit.
+     - ``int1_settle`` on the extracted int1 at ss_cold. ``dsm_dc`` at every corner with the
+       extracted int1.
+   * - L1
+     - serious
+     - Found while drawing int1. Shorted dummy capacitors left floating gave the extracted
+       ``int1_settle`` a singular matrix.
+     - The dummy ring is one met3 plate tied to VSS.
+     - ``int1_settle`` on the extracted int1 at ss_cold.
+   * - L2
+     - minor
+     - Found while drawing int1. The estimated wire capacitors of ota1 and bootsw sat inside their
+       subcircuits, which LVS refuses in a drawn block.
+     - ota1 and bootsw hold devices only. int2 and the benches that hold them as schematics
+       (``int1_loop``, ``ota1_noise``, ``int1_offset``, ``bootsw_stress``) add the same estimates
+       from outside.
+     - LVS of int1. ``int2_loop``, ``dsm_dc``.
+

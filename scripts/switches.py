@@ -202,14 +202,15 @@ def write(results, stress, corners, command):
         lines.append(f"| {level / 1e3:.3f} | " + " | ".join(cells) + " |")
     lines += ["", "## Bootstrapped switch stress", "",
               "The deck benches/bootsw_stress.sp samples 0.6 V to 1.2 V steps onto 2 pF and records the largest",
-              "voltage between any two terminals of each device inside bootsw, the edges included.", "",
-              "| corner | worst device voltage (V) | device | boosted gate above input (V) | settling error at 150 ns (%) |",
-              "|---|---|---|---|---|"]
+              "voltage between any two terminals of each device inside bootsw, the edges included, and the",
+              "longest time that any device spends above 1.99 V over the run's four cycles.", "",
+              "| corner | worst device voltage (V) | device | time above 1.99 V (ns) | boosted gate above input (V) | settling error at 150 ns (%) |",
+              "|---|---|---|---|---|---|"]
     for corner in corners:
         values = dict(stress[corner])
         device = max((name for name in values if name.startswith("vmax_")), key=lambda name: values[name])
         settle = max(value for name, value in stress[corner] if name == "settle_pct")
-        lines.append(f"| {corner} | {values[device]:.2f} | {device[5:]} | {values['boost_v']:.2f} | {settle:.2g} |")
+        lines.append(f"| {corner} | {values[device]:.2f} | {device[5:]} | {values['over_ns']:.1f} | {values['boost_v']:.2f} | {settle:.2g} |")
     lines += ["", "## Run", "", "```", command, "```", "",
               "Corners in order: " + ", ".join(corners) + ". Decks and logs are written under build/switches/.", ""]
     (ROOT / "doc" / "switches.md").write_text("\n".join(lines))

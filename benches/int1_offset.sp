@@ -1,0 +1,88 @@
+Input-referred offset of the first integrator for one mismatch sample, ota1 held at DC in phase 2
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VCM cms 0 {vcm}
+RCM cms cm 10
+VRP rps 0 {vrefp}
+RRP rps rp 10
+VRN rns 0 {vrefn}
+RRN rns rn 10
+
+* OTA1 IN ITS INTEGRATING PHASE
+* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0. Bias and ota1 both carry this sample's mismatch.
+IB vdd ib {ibias}
+XB ib vbn vbnc vbp vbpc vdd 0 bias
+XOTA sumn sump outp outn cmo cmo cm 0 vdd vdd 0 vbn vbnc vbp vbpc vdd 0 ota1
+* ota1 wires, as ota2 carries them inside
+CWOTAOUTP outp 0 20f
+CWOTAOUTN outn 0 20f
+CWOTAFOLDP xota.foldp 0 10f
+CWOTAFOLDN xota.foldn 0 10f
+CWOTASINKP xota.sinkp 0 5f
+CWOTASINKN xota.sinkn 0 5f
+CWOTATAIL xota.tail 0 10f
+CWOTACMO cmo 0 10f
+CWOTACMI cmo 0 5f
+XCIP sump outp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
+XCIN sumn outn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
+
+* DC POINT
+* Bench inductors close the loops at DC only, as in the loop benches. Each summing node sits
+* VCMI - VCM above its output, and CMO takes the output mean shifted by VBN - VCM. The mean is
+* taken through resistors, because inductors there would short the outputs together at DC.
+LDP outp ldp 1e9
+VDP sump ldp {vrefp - vcm}
+LDN outn ldn 1e9
+VDN sumn ldn {vrefp - vcm}
+RCP outp lcm 100meg
+RCN outn lcm 100meg
+ECM lsh lcm vbn cm 1
+LSH lsh cmo 1e9
+
+* TOP-PLATE NODE, FOR THE FACTOR TO THE INPUT
+* An offset at the summing node moves the charge of every capacitor on Cs1's top plate, so it
+* reaches the input times Ctop/Cs1. Ctop is Cs1, the trim array at code 32 in phase 1, both
+* top-plate switches off and int1's wire estimate, read by AC at this corner.
+VTOP top 0 dc {vrefp} ac 1
+XCS top rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; Cs1
+XTRIM vdd 0 0 0 0 0 rp rn vdd 0 0 vdd top trn vdd 0 trimdac
+VTRN trn 0 {vrefp}
+XMTC top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTCP
+XMTS top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTSP
+CWT top 0 80f
+VCS csr 0 dc {vrefp} ac 1
+XCSR csr rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; Cs1 alone
+
+.control
+set num_threads=1
+save cm sump sumn outp outn vtop#branch vcs#branch
+
+* DC CHECK
+op
+let cm0 = v(cm)
+let cmout = (v(outp) + v(outn))/2
+let cmerr = abs(cmout - cm0)
+if cmerr gt 0.02
+  echo "error: output common mode off VCM by $&cmerr V"
+  quit 1
+end
+let vos = v(sump) - v(sumn)
+
+* TOP-PLATE FACTOR
+ac lin 1 1e6 1e6
+let ctop = abs(imag(i(vtop)))/(2*pi*1e6)
+let cs1 = abs(imag(i(vcs)))/(2*pi*1e6)
+let factor = ctop/cs1
+if factor lt 1 or factor gt 2
+  echo "error: top-plate factor $&factor out of range"
+  quit 1
+end
+
+let ota_mv = 1e3*op1.vos
+let offset = ota_mv*factor
+echo "ota_offset_mv = $&ota_mv"
+echo "top_factor = $&factor"
+echo "offset_mv = $&offset"
+.endc
+.end

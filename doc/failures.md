@@ -17,6 +17,30 @@ named where it was a bench of the project.
 - **ota2 output common mode at 1.01 V to 1.19 V.** ota2 was typed out with older PMOS unit
   sizes than bias used. The DC check of `int2_loop` caught it, and both OTAs are now typed out by
   `scripts/ota.py` from the same units.
+- **Mismatch drawn per finger.** Every kit device written with `m=N` drew the mismatch of one
+  finger, because the kit divides by sqrt(l w mult) and ngspice's `m` leaves `mult` at 1. ota1's
+  offset sigma at its input read 11.42 mV at tt (worst of 20 samples 22.0 mV), 11.64 mV at ss_cold
+  and 11.30 mV at ff_hot. With `mult=N` beside every `m=N` the first-cut sizes gave 2.22 mV,
+  2.25 mV and 2.21 mV, and the resized ota1 gives 0.286 mV, 0.287 mV and 0.286 mV (20 fixed
+  seeds, ota1 and bias in unity feedback with the phase 2 switch states, scratch deck with the
+  header that signoff writes).
+- **ota1 noise four times its budget.** The first cut gave 14.96 uV of thermal and 30.7 uV of
+  flicker noise at the modulator input at tt (`ota1_noise` run on the first-cut netlist). The
+  CMFB sinks (18 um2 a side) carried most of the flicker, and the folding sources had 2.15 times
+  the input pair's gm. The sinks and sources are now long units of low gm per current, the CMFB
+  steers 8 of 18 sink units and a fixed part on VBN carries the rest, and the pair is 512 um2 a
+  device in weak inversion.
+- **Wider pair raised the thermal noise.** The weak-inversion pair halved the noise density, but
+  its higher gm pushed the loop's noise bandwidth to 54 MHz, and the sampled thermal noise read
+  8.7 uV to 9.5 uV. The pair now runs at 48 uA a side with a 1.15 pF MIM across the outputs,
+  which holds the noise bandwidth near 35 MHz and the ss_cold crossover at 19 MHz. Thermal noise
+  reads 5.5 uV to 6.8 uV.
+- **Gain lost at ff_hot.** The first long source unit (w = 4, l = 4) with 0.24 V across it sat at
+  the edge of saturation at ff_hot, and DC gain fell to 58.3 dB. A w = 6, l = 4 unit with 0.26 V
+  (65 kohm in bias) gives 63 dB to 69 dB at every corner.
+- **Output common mode 14.6 mV low at ff_hot.** The tail runs at 0.59 V drain-source against
+  0.36 V in its bias reference, so it carries 1.8% more current at ff_hot. With 6 of 18 sink
+  units steered the CMFB could not take it up. Steering 8 units leaves 11 mV.
 
 ## Integrators
 
@@ -38,6 +62,21 @@ named where it was a bench of the project.
   +-0.5 mV. The cause of the hysteresis is not proven.
 - **Both-high state only reported.** The first `quant_delay` printed a message when D and DB
   were both high and went on. It now stops with an error and prints no figure.
+- **Dual strong-arm slower than a plain strong-arm.** At ss_cold the first cut decided 1 mV in
+  1.152 ns and 10 uV in 2.987 ns against 0.913 ns and 1.446 ns for a plain strong-arm of the same
+  input pair and tail (`quant_compare`, scratch run). Its second latch waited for MN and MP to
+  fall a PMOS threshold below VDD. Doubling or tripling the standard second-latch devices moved
+  the 10 uV time by at most 0.24 ns, because MN and MP stall near an NMOS threshold for a small
+  input and leave a standard PMOS about 0.35 V of overdrive. Low-threshold devices in the second
+  latch and the first latch brought it to 0.815 ns and 1.176 ns, ahead of the plain strong-arm.
+- **Memory of the last decision, up to 16 uV at tt.** With the wider NOR latch and a narrow NMOS
+  pair in the second latch, a 10 uV input could not flip the latch away from its last decision,
+  because the side that must flip carries the NOR latch's Miller load. A low-threshold NMOS pair
+  of W = 1.5 um brings it under 0.6 uV at tt, ss_cold and ff_hot.
+- **Planted fault no longer caught.** After the change the first latch drawn 3 um long read
+  1.82 ns at ss_cold, inside the 4 ns limit. The planted fault now draws the second latch's PMOS
+  pair 3.5 um long instead of 0.35 um, which reads 5.80 ns (`quant_delay` at ss_cold on a patched
+  copy).
 
 ## Clocks, switches and trim
 
@@ -47,13 +86,43 @@ named where it was a bench of the project.
 - **Trim charge counted over the wrong window.** A window from P1 falling to P1 rising counted
   the turn-off charge of the phase 2 switches without its return, so code 32 read -0.35 mV. The
   trim check now counts from P1E falling to P2E falling.
-- **Code 32 of the trim array sits at -0.10 mV, and the step into the MSB is 0.36 mV.** Each side
-  leaves 0.1 fC to 0.3 fC of the same sign. The cause is not found yet. The trim search absorbs
-  the zero error. The MSB step is 0.16 mV short of the others, about the 0.15 mV of trim
-  nonlinearity in the offset budget, so it stays open until the trim bench measures it at every
-  corner. `benches/trimdac_check.sp` was run at tt only, on 7 of the 64 codes.
+- **Code 32 of the trim array read -0.10 mV, and the step into the MSB 0.36 mV.** The error was
+  in the measurement, not in the circuit. trimdac_check held the top plates on ideal sources, and
+  under the trapezoidal rule the source current flipped sign from one time point to the next
+  (+-5.6 uA at 785 ns, still +-0.32 uA at 900 ns). `meas integ` does not equal the trapezoidal
+  sum of the stored points, so each side read up to 0.3 fC off. Summed with `integ()`, the same
+  run gives 0.00001 fC at code 32 and 0.504 mV for the step from 31 to 32. Switch injection, the
+  MSB's reset and step taps, tap loading and the phase timing were each checked and ruled out.
+  The new `trim_array` bench reaches the top plates through int1's own top-plate switches and
+  reads every charge from the running trapezoidal sum. It measures code 32 within 0.0004 mV and
+  every step within 0.0013 LSB of the mean at tt, ss_cold and ff_hot. The earlier -0.35 mV
+  window entry above probably held the same error; it was not run again.
+- **`meas integ` off through the real switch path too.** At a 0.5 ns step it read one cycle
+  6.5 fC low on each side. `trim_array` samples `integ()` of each summing-node current at window
+  edges where both summing-node switches are open.
+- **Timestep too small in the first `trim_array`.** The code counter's pulse edges from different
+  sources met within rounding of each other. The bits now change 2 ns apart.
+- **2.04 V across bootsw devices at ff_hot, for under half a nanosecond an edge.** When the switch
+  opens, the boost plate CN undershoots ground by about 90 mV, so XMU, XMP, XMT and XMK see 2.02 V
+  to 2.045 V. `bootsw_stress` at ff_hot now prints the longest time any device spends above
+  1.99 V: 1 ns in all over its four cycles. The stress is kept and written down here and in the
+  design review (DR17), because it lasts well under a nanosecond at each edge and the 1.8 V
+  devices see it only at the top of the supply range.
 
 ## Benches
+
+- **A quarter of the decisions against int2.** At ngspice's default tolerance (reltol 1e-3) the
+  dual strong-arm decided against the sign of int2's held output in 46 of 192 judged cycles of
+  `dsm_dc` at tt, while the ones density still read 0.750. With `reltol=1e-4` in the deck the
+  same run decided against int2 in 0 of 192 cycles, at 11 min 7 s against 5 min 49 s (1.9 times
+  the run time; first-cut circuits, both runs on the same netlists). `dsm_dc` now sets the
+  tolerance and prints the count as `against_int2`, held at zero by the row `decisions`.
+- **int1 offset bench read zero.** Its first version closed the common-mode loop with inductors
+  from both outputs to one node, which shorts the outputs together at DC, so every sample read
+  0 mV. The output mean is now taken through two 100 Mohm resistors.
+- **A settling run on the wrong view.** Once `signoff/int1.toml` named int1's layout, a settling
+  run meant for the resized schematic simulated the extraction of the older layout. The
+  schematic run was repeated with `--schematic`, and the layout was redrawn from the new sizes.
 
 - **`>` in ngspice's control language.** Inside `let` it is read as an output redirection and
   wrote a file. Comparisons now use `gt` and `lt` inside `if`.
@@ -69,3 +138,30 @@ named where it was a bench of the project.
   int1 drifts to about +0.19 V before the presets, and four presets reached only -0.41 V. Six
   presets now reach -0.71 V and eight reach +0.81 V, so each step starts at the limit that its
   first kick drives the output towards.
+
+## Layout
+
+- **ota1's mirrors off in the extracted int1.** The first layout drew long devices with fewer,
+  wider fingers of the same total width (the tail as 8 fingers of 12 um, the sinks and sources
+  likewise). LVS compares total width and passed, but the kit's narrow-width effects changed the
+  mirror ratios against bias's 2 um units, and the extracted int1 held its outputs at 0.62 V to
+  0.67 V instead of 0.9 V. `int1_settle` read 0.376% at ss_cold. Every finger is now one schematic
+  unit, long devices take several rows, and the outputs sit within 40 mV of the schematic's.
+- **Floating dummy ring.** The shorted dummy units of the capacitor array were first left
+  floating, and the extracted `int1_settle` stopped on a singular matrix at their node. The ring
+  is now one met3 plate tied to VSS.
+- **Bootstrap wells on their own net.** The wells of XMP and XMT in each bootsw were drawn on a
+  net spelled `_cp` while the schematic has `_CP`, so LVS found three unmatched wells. The names
+  now come from the flattened schematic.
+- **Implant, lvtn and metal rules.** The first DRC run failed on nsdm, psdm and lvtn spacing
+  between units (0.24 um against 0.38 um), on met3 and met4 area at lone via pads, and on met4
+  notches where a via pad sat 0.1 um from a capacitor plate. Diffusion breaks are now 0.8 um,
+  via pads 0.5 um square, and the pad joins are as wide as the pads.
+- **Latch-up distance.** Magic's LU.2 and LU.3 want every diffusion within 15 um of a tap. Taps
+  only at the ends of each run failed on long runs. Every run now has a tap strip along its gate
+  bars, and runs with fingers taller than 10 um get a second strip above them.
+- **Tap contact enclosure.** A 350 nm tap strip left 90 nm of tap around its contacts, under
+  licon.7's 120 nm. The strip is 440 nm tall.
+- **Wide met3 notches.** Links 0.6 um wide between the dummy plates left notches that Magic's
+  met3.3c flags beside wide metal. The ring's plates are now joined over their whole width.
+
