@@ -18,7 +18,10 @@ First integrator settling with int2 as load, D forced, largest step of each sign
 .csparam hold = {textra}
 
 * STIMULUS
-* Cycles 1 to 40 hold (D = DB = 0, input shorted) while the common modes settle. Cycles 41 to 46
+* Cycles 1 to 40 hold with the input shorted while the common modes settle. D and DB take turns
+* there, so the bottom plates stay driven and int1 stays near zero; with both low the plates
+* float in phase 2, and the extracted int1's unequal plate parasitics walked it to a rail before
+* the presets. Cycles 41 to 46
 * preset int1 to its negative swing limit, cycle 47 is the positive step, cycles 48 to 55 preset
 * it to the positive limit and cycle 56 is the negative step. Each step starts at the limit that
 * its first kick drives the output towards. Controls change a quarter period before their
@@ -28,10 +31,12 @@ First integrator settling with int2 as load, D forced, largest step of each sign
 VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {k})
 VCKB ck cka pulse(0 {vdd} {t0 + k*tc + dt} 1n 1n {tc/2 - 1n} {tc})
 RCLK ck clk 50
-VD dd 0 pwl(0 0 {t0 + 40*tc} 0 {t0 + 40*tc + 1n} {vdd} {t0 + 46*tc} {vdd} {t0 + 46*tc + 1n} 0
+VDH ddh 0 pulse(0 {vdd} {t0} 1n 1n {tc - 2n} {2*tc} 20)
+VD dd ddh pwl(0 0 {t0 + 40*tc} 0 {t0 + 40*tc + 1n} {vdd} {t0 + 46*tc} {vdd} {t0 + 46*tc + 1n} 0
 + {t0 + 55*tc} 0 {t0 + 55*tc + 1n} {vdd})
 RD dd d 1k
-VDB ddb 0 pwl(0 0 {t0 + 46*tc} 0 {t0 + 46*tc + 1n} {vdd} {t0 + 55*tc} {vdd} {t0 + 55*tc + 1n} 0)
+VDBH ddbh 0 pulse(0 {vdd} {t0 + tc} 1n 1n {tc - 2n} {2*tc} 20)
+VDB ddb ddbh pwl(0 0 {t0 + 46*tc} 0 {t0 + 46*tc + 1n} {vdd} {t0 + 55*tc} {vdd} {t0 + 55*tc + 1n} 0)
 RDB ddb db 1k
 VSH sh 0 pwl(0 {vdd} {t0 + 45.75*tc} {vdd} {t0 + 45.75*tc + 1n} 0 {t0 + 46.75*tc} 0
 + {t0 + 46.75*tc + 1n} {vdd} {t0 + 54.75*tc} {vdd} {t0 + 54.75*tc + 1n} 0)

@@ -4,7 +4,7 @@
 XMS IN G OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Ron near 300 ohm with VDD of drive
 
 * BOOST CAPACITOR
-XCB CP CN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about ten times the gate load
+XCB CP CN sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, eight times the wiring and gate load on CP and G in the drawn int1
 
 * OFF PHASE
 XMC CN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow on purpose, lets G fall first

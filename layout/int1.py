@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Draws int1 from its schematic: $PYTHON_EXE layout/int1.py build/gds/int1.gds
-import re
 import sys
 from pathlib import Path
 
@@ -136,25 +135,11 @@ def contacts(y1, y2, pitch, size):
 # DEVICE ROWS
 # A group is a run of fingers of one type in one diffusion row. Each finger is
 # (device, left net, gate net, right net). Neighbouring fingers share a strip where the nets meet.
-def units(device, count=None):
-    """Two-finger units (source, drain, source) of a device, or one finger where one is left."""
-    fingers = device["m"] * (2 if device["m"] == 1 and device["w"] >= 0.84 else 1)
-    width = device["w"] * device["m"] / fingers
-    drain, gate, source = device["nets"][:3]
-    out = []
-    while fingers > 0:
-        take = 2 if fingers >= 2 else 1
-        unit = [(device, source, gate, drain), (device, drain, gate, source)][:take]
-        out.append((unit, width))
-        fingers -= take
-    return out
-
-
 class Row:
     """Fingers drawn left to right with their gate bars below and strips reaching up."""
 
-    def __init__(self, canvas, kind, body, x0, y0):
-        self.canvas, self.kind, self.body = canvas, kind, body
+    def __init__(self, canvas, kind, x0, y0):
+        self.canvas, self.kind = canvas, kind
         self.x = x0
         self.y0 = y0
         self.strips = []     # (x centre, net, top of diffusion)
@@ -241,12 +226,6 @@ class Row:
         self.strips.append((xc, net, self.y0 + w))
         self.x += STRIP
 
-    def close(self, rail):
-        """Well for a p row."""
-        if self.kind == "p":
-            x1, y1, x2, y2 = self.extent
-            self.canvas.box("nwell", x1 - WELL, self.y0 - WELL, x2 + WELL, y2 + WELL)
-
 
 # CHANNELS AND SPINES
 class Board:
@@ -270,7 +249,7 @@ class Board:
         gate_top = gate_bottom + TRACK * (len(gate_nets) + 1)
         y0 = gate_top + 1800
         self.rows_y0 = y0 + 1000          # top of the end taps
-        row = Row(self.canvas, kind, None, 0, y0)
+        row = Row(self.canvas, kind, 0, y0)
         wells = []
         for body, unit_list in groups:
             start = row.x if not row.strips else row.x + (2600 if kind == "p" else 0)
@@ -381,7 +360,7 @@ class Board:
 
 
 # CAPACITORS
-def capacitor(canvas, x, y, width, height, exits):
+def capacitor(canvas, x, y, width, height):
     """One MIM plate pair: capm at (x, y), met3 plate around it, met4 over it with via3s.
     Returns the met4 and met3 boxes."""
     c = canvas
@@ -413,7 +392,7 @@ def cap_array(canvas, x0, y0, kinds):
                 continue
             x = x0 + col * pitch_x
             y = y0 - row * pitch_y
-            capacitor(c, x, y, UNIT_CAP, UNIT_CAP, None)
+            capacitor(c, x, y, UNIT_CAP, UNIT_CAP)
             outer_y = y + UNIT_CAP + PLATE / 2 if row == 0 else y - PLATE / 2
             c.via3(x + UNIT_CAP / 2, outer_y)
             c.box("m4", x + UNIT_CAP / 2 - 250, min(outer_y, y + UNIT_CAP / 2), x + UNIT_CAP / 2 + 250,
@@ -437,7 +416,7 @@ def cap_array(canvas, x0, y0, kinds):
             y_high = y0 - first * pitch_y + UNIT_CAP
             y_low = y0 - (first + 1) * pitch_y
             for k in range(2):
-                capacitor(c, x, y_low + k * pitch_y, UNIT_CAP, UNIT_CAP, None)
+                capacitor(c, x, y_low + k * pitch_y, UNIT_CAP, UNIT_CAP)
             # one plate and one top strip for the pair
             c.box("m3", x - PLATE, y_low - PLATE, x + UNIT_CAP + PLATE, y_high + PLATE)
             c.box("m4", x, y_low, x + UNIT_CAP, y_high)
@@ -475,16 +454,17 @@ def buses(canvas, ends, y_start, step, spine_x, direction):
 
 # PLACEMENT
 # Rows from the bottom up. Each group is one well or one stretch of substrate: its body net and
-# a list of runs. A run is (devices by letter, pattern, fingers per device); each letter of the
-# pattern places the next two fingers of that device. Runs whose ends carry a dummy say so.
+# a list of runs. A run is (devices by letter, pattern, finger counts where they differ from m,
+# dummy net or None); each letter of the pattern places the next two fingers of its device, and
+# a run with a dummy net gets a dummy finger at each end.
 
 
 def plan(devices):
     named = {d["name"]: d for d in devices}
     rows = []
 
-    def solo(name, fingers=None, dummy=None):
-        return ({"A": name}, "A" * 64, {name: fingers}, dummy)
+    def solo(name):
+        return ({"A": name}, "A" * 64, {}, None)        # every finger of one device
 
     # bootstrapped switches, VINP's on the left, VINN's mirrored on the right, the short between
     inner = ("XMS", "XMC", "XMK", "XMD", "XMB", "XMY", "XMZ")
@@ -582,7 +562,7 @@ def small_caps(canvas, caps, x0, y0):
         w = snap(device["w"] * 1000)
         h = snap(device["l"] * 1000)
         y -= h + 2 * PLATE
-        capacitor(c, x0, y, w, h, None)
+        capacitor(c, x0, y, w, h)
         y_bottom = y + h / 2
         c.box("m3", x0 - 3000, y_bottom - 250, x0, y_bottom + 250)
         y_top = y + h + PLATE + 2000

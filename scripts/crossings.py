@@ -45,12 +45,15 @@ def limits():
     return found
 
 
-def run(job):
+def run(job, collect=False):
     bench, corner, extra = job
     folder = OUT / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT)), "-j", "1"] + extra
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
+    if collect:
+        done = subprocess.CompletedProcess(command, 0, "", "collected from an earlier run")
+    else:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = [log for log in sorted(folder.glob(f"spec/{bench}/*/run.log")) if "Note: Simulation executed" in log.read_text()]
     figures = []
     for log in logs:
         figures += [(m[1], float(m[2])) for m in map(FIGURE.match, log.read_text().splitlines()) if m]
@@ -61,6 +64,7 @@ def run(job):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=6, help="simulations at once")
+    parser.add_argument("--collect", action="store_true", help="write the report from the runs already in build/crossings")
     args = parser.parse_args()
     known = {b["name"] for b in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
     missing = [bench for bench, *_ in JOBS if bench not in known]
@@ -69,7 +73,7 @@ def main():
     rows = limits()
     jobs = [(bench, corner, extra) for bench, corners, extra, _, _ in JOBS for corner in corners]
     with ThreadPoolExecutor(args.j) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(lambda job: run(job, args.collect), jobs))
 
     lines = ["# Crossings", "",
              "This file is written by scripts/crossings.py (`make crossings`). Do not edit it by hand.", "",

@@ -117,6 +117,12 @@ named where it was a bench of the project.
   same run decided against int2 in 0 of 192 cycles, at 11 min 7 s against 5 min 49 s (1.9 times
   the run time; first-cut circuits, both runs on the same netlists). `dsm_dc` now sets the
   tolerance and prints the count as `against_int2`, held at zero by the row `decisions`.
+- **Extracted int1 walked to a rail before the settling presets.** The 40 hold cycles of
+  `int1_settle` kept D and DB low, so the bottom plates floated in phase 2. The extracted int1's
+  plates carry unequal parasitics (42 fF and 76 fF to VSS), and the hold cycles walked its output
+  far enough that the presets reached only -0.02 V and +0.26 V instead of the swing limits, so the
+  steps did not start where they should (0.037% and 0.075% at ss_cold in the crossings run). D
+  and DB now take turns through the hold cycles, which keeps the plates driven and int1 near zero.
 - **int1 offset bench read zero.** Its first version closed the common-mode loop with inductors
   from both outputs to one node, which shorts the outputs together at DC, so every sample read
   0 mV. The output mean is now taken through two 100 Mohm resistors.
