@@ -151,9 +151,11 @@ part stands in ``signoff/pending``.
    * - DR17
      - minor
      - ``bootsw_stress`` allowed 2.08 V, and XMU read 2.04 V at ff_hot.
-     - No change to the switch. The stress is written down: up to 2.045 V on XMU, XMP, XMT and
+     - With the first boost cap the stress was written down: up to 2.045 V on XMU, XMP, XMT and
        XMK while the switch opens, because CN undershoots ground by about 90 mV, for 1 ns in all
-       over four cycles at 1.98 V and 85 C.
+       over four cycles at 1.98 V and 85 C. The 1.6 pF boost cap that the drawn int1 needs (L3)
+       raises it to 2.11 V on XMS and 2.10 V on XMU, 3.2 ns in all over four cycles at ff_hot,
+       over the bench's 2.08 V. Open in ``signoff/pending`` (key ``bootsw_stress``).
      - ``bootsw_stress`` prints ``over_ns``, the longest time any device spends above 1.99 V.
    * - DR18
      - serious
@@ -181,6 +183,14 @@ part stands in ``signoff/pending``.
      - Every finger is one schematic unit.
      - ``int1_settle`` on the extracted int1 at ss_cold. ``dsm_dc`` at every corner with the
        extracted int1.
+   * - L3
+     - serious
+     - Found in CI with the drawn int1: at ss_cold the ones density read 0.901 for +300 mV. The
+       drawn wiring loads each bootstrapped switch's boost plate and gate with about 190 fF against
+       a 213 fF boost cap, so the input switches barely conduct at 1.62 V.
+     - Boost cap of 1.6 pF in bootsw. Shorter bootsw nets in the layout would also serve; the
+       layout keeps its spines.
+     - ``dsm_dc`` at ss_cold and ``int1_settle`` on the extracted int1 in CI.
    * - L1
      - serious
      - Found while drawing int1. Shorted dummy capacitors left floating gave the extracted

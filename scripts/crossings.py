@@ -65,6 +65,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=6, help="simulations at once")
     parser.add_argument("--collect", action="store_true", help="write the report from the runs already in build/crossings")
+    parser.add_argument("--note", default="", help="a sentence for the report on how its runs were made")
     args = parser.parse_args()
     known = {b["name"] for b in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
     missing = [bench for bench, *_ in JOBS if bench not in known]
@@ -83,6 +84,8 @@ def main():
              "(ss, 1.62 V, -20 C, R and C low), ff_rc_high (ff, 1.98 V, 85 C, R and C high), sf_cold and fs_cold",
              "(1.62 V, -20 C, nominal R and C, for the latches and the clock logic). int1 is simulated from its",
              "extracted layout, every other block as a schematic. A figure with a row is judged against it.", ""]
+    if args.note:
+        lines += [args.note, ""]
     misses = []
     for bench, corners, extra, what, own in JOBS:
         lines += [f"## {bench}: {what}", "", "| corner | figure | value | row | verdict |", "|---|---|---|---|---|"]

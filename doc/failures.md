@@ -153,6 +153,17 @@ named where it was a bench of the project.
   mirror ratios against bias's 2 um units, and the extracted int1 held its outputs at 0.62 V to
   0.67 V instead of 0.9 V. `int1_settle` read 0.376% at ss_cold. Every finger is now one schematic
   unit, long devices take several rows, and the outputs sit within 40 mV of the schematic's.
+- **Bootstrapped switches weak at ss_cold in the extracted int1.** The first CI run with the drawn
+  int1 read a ones density of 0.901 at ss_cold for a +300 mV input (0.750 at tt and ff_hot), and
+  the settling presets reached only -0.04 V. The drawn wiring put 72 fF on each boost plate CP and
+  120 fF on each switch gate G (tracks of 150 um to the spines), against a 213 fF boost cap, so
+  the gate rose only about 0.85 V above the input at 1.62 V. The boost cap is now 28 um square
+  (1.6 pF). The extracted int1 then presets to -0.683 V at ss_cold (-0.692 V on the schematic at
+  tt), and the input plates follow the input (scratch run of the settling stimulus at ss_cold).
+  The larger cap lifts the gate faster and higher, and `bootsw_stress` at ff_hot now reads 2.11 V
+  on XMS and 2.10 V on XMU, over its 2.08 V, for 3.2 ns in all over four cycles. This is open:
+  a slower gate rise or shorter bootsw wiring in the layout, which would let the cap shrink, is
+  the next step.
 - **Floating dummy ring.** The shorted dummy units of the capacitor array were first left
   floating, and the extracted `int1_settle` stopped on a singular matrix at their node. The ring
   is now one met3 plate tied to VSS.
