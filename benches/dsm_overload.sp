@@ -28,7 +28,7 @@ set num_threads=1
 save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 tran 1n 127u
 
-* ONES IN WINDOWS OF 32 CYCLES AFTER THE STEP
+* ONES IN WINDOWS OF 64 CYCLES AFTER THE STEP
 * The loop counts as recovered from the first window of 64 cycles whose density lies within
 * 0.025 of 0.75; windows start every 8 cycles.
 linearize v(dout) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p) v(xdut.o1n)
