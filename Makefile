@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-env dsm test signoff layout layout-png switches crossings clean
+.PHONY: all check-env dsm model model-sweep test signoff layout layout-png switches crossings clean
 
 all: dsm
 
@@ -21,6 +21,15 @@ check-env:
 dsm: check-env
 	$(SIGNOFF) sim signoff/dsm.toml dsm_dc --corner $(CORNER)
 
+# MODEL
+# The model bench at one corner: block runs, then the model's sine and DC runs.
+model: check-env layout
+	$(SIGNOFF) sim signoff/dsm.toml model --corner $(CORNER)
+
+# DC sweep of the model from -1 to +1 of full scale at three corners, outside CI.
+model-sweep: check-env layout
+	$(PYTHON) scripts/model_sweep.py
+
 # LAYOUT
 layout: build/gds/int1.gds
 
@@ -31,8 +40,17 @@ build/gds/int1.gds: layout/int1.py circuits/int1.spice circuits/ota1.spice circu
 layout-png: build/gds/int1.gds
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< doc/int1_layout.png
 
+# DATASHEET PLOTS
+# Plots from the last sign-off run of signoff/dsm.toml, plus a quantizer sweep of their own.
+DATASHEET_RUN ?= build/signoff/dsm
+DATASHEET_RUN_NAME ?= signoff run signoff/dsm.toml
+.PHONY: datasheet
+datasheet: check-env
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/datasheet_plots.py --run $(DATASHEET_RUN) --run-name "$(DATASHEET_RUN_NAME)" --out doc --quant
+
 # TESTS AND SIGN-OFF
-test: signoff
+test: test-measure signoff
 
 # The configurations run side by side, each into its own log, which is printed when all are done.
 signoff: check-env layout
@@ -47,6 +65,11 @@ signoff: check-env layout
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
+# spectrum measurement tests, numpy only
+.PHONY: test-measure
+test-measure:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 crossings: check-env layout
@@ -55,6 +78,17 @@ crossings: check-env layout
 # SWITCH RUN
 switches: check-env
 	$(PYTHON) scripts/switches.py
+
+# CALIBRATION LOGIC
+.PHONY: cal-sim
+cal-sim:
+	$(SIGNOFF) sim signoff/dsm.toml cal_sim --corner tt
+
+# CALIBRATION LOGIC THROUGH THE FLOW
+# The target shares its name with the flow/ folder, so it must stay phony.
+.PHONY: flow
+flow: check-env
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,277 @@
+// Self-checking testbench of the calibration logic around the loop model.
+`timescale 1ns / 100fs
+
+module cal_sim;
+
+  localparam real    PERIOD     = 390.625;           // ns, 2.56 MHz
+  localparam integer SETTLE     = 64;
+  localparam integer COUNT      = 8192;
+  localparam integer STEP       = SETTLE + COUNT;
+  localparam integer STEPS      = 7;
+  localparam integer SEARCH     = STEPS * STEP;      // 57,792 falling edges
+  localparam integer HALF       = 4096;
+  localparam integer HOLD       = 64;                // cycles checked after done
+  localparam real    RESOLUTION = 2.0 * 600.0 / COUNT;  // mV, one count
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       dout;
+  logic [5:0] trim;
+  logic       short;
+  logic       done;
+  real        vin = 0.0;
+
+  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .dout(dout));
+  cal dut (.clk(clk), .rst_n(rst_n), .dout(dout), .trim(trim), .short(short), .done(done));
+
+  initial forever #(PERIOD / 2.0) clk = ~clk;
+
+  // UNKNOWN OUTPUTS
+  // The outputs may be X until reset is first asserted at time zero, and every clock edge after
+  // that is checked. Each output is tested on its own, because Icarus 13 finds a concatenation
+  // of known bits unknown.
+  integer unknown_outputs = 0;
+  logic   reset_seen = 1'b0;
+
+  always @(posedge clk or negedge clk)
+    if (reset_seen && ($isunknown(trim) || $isunknown(short) || $isunknown(done)))
+      unknown_outputs++;
+
+  // TRIM TABLE
+  // The same plusargs as the model's, so the expected code comes from the table it uses.
+  real    trim_mv [0:63];
+  real    trim_lsb_mv = 0.5;
+  string  trim_file;
+  string  set_name = "ideal";
+  integer table_fd, table_code, table_count;
+  real    table_value;
+
+  task automatic read_table();
+    for (int code = 0; code < 64; code++)
+      trim_mv[code] = (code - 32) * trim_lsb_mv;
+    if ($value$plusargs("trim_table=%s", trim_file)) begin
+      table_fd = $fopen(trim_file, "r");
+      if (table_fd == 0) begin
+        $display("error: no trim table %s", trim_file);
+        $fatal(1);
+      end
+      for (int line = 0; line < 64; line++) begin
+        table_count = $fscanf(table_fd, "%d %f\n", table_code, table_value);
+        if (table_count != 2 || table_code < 0 || table_code > 63) begin
+          $display("error: trim table %s, line %0d unread", trim_file, line + 1);
+          $fatal(1);
+        end
+        trim_mv[table_code] = table_value;
+      end
+      $fclose(table_fd);
+    end
+  endtask
+
+  function automatic real magnitude(input real value);
+    magnitude = (value < 0.0) ? -value : value;
+  endfunction
+
+  function automatic integer distance(input integer count);
+    distance = (count < HALF) ? HALF - count : count - HALF;
+  endfunction
+
+  // FAILURE REPORTS
+  // Each kind of failure counts once in a case, with its first occurrence printed.
+  typedef enum integer {RESET_STATE, SEQUENCE, TRIAL, DECISION, NEAREST, HOLDING, KINDS} kind_t;
+
+  integer failures = 0;
+  string  case_name;
+  bit     reported [0:KINDS-1];
+
+  task automatic report(input kind_t kind, input string message);
+    if (!reported[kind]) begin
+      $display("FAIL %s %s: %s", set_name, case_name, message);
+      failures++;
+      reported[kind] = 1'b1;
+    end
+  endtask
+
+  // RESET
+  // Asserted a quarter period after a falling edge, and released a quarter period after a
+  // rising edge, so the next falling edge is the first of the search.
+  task automatic apply_reset();
+    @(negedge clk);
+    #(PERIOD / 4.0);
+    rst_n = 1'b0;
+    #1;
+    if (trim !== 6'd32 || short !== 1'b1 || done !== 1'b0)
+      report(RESET_STATE, $sformatf("reset gave trim %0d, short %b, done %b", trim, short, done));
+    repeat (4) @(posedge clk);
+    if (trim !== 6'd32 || short !== 1'b1 || done !== 1'b0)
+      report(RESET_STATE, $sformatf("held reset gave trim %0d, short %b, done %b", trim, short, done));
+    #(PERIOD / 4.0);
+    rst_n = 1'b1;
+  endtask
+
+  // REFERENCE SEARCH
+  // The bench counts DOUT at the same falling edges as the logic and repeats its decisions, so
+  // every trial code and the final choice are known exactly.
+  integer ones [0:STEPS-1];
+  integer trials [0:STEPS-1];
+  integer code, kept_ones;
+  bit     kept;
+
+  task automatic next_trial(input integer step);
+    if (step < STEPS - 1 && ones[step] < HALF) begin
+      code      = trials[step];
+      kept_ones = ones[step];
+      kept      = 1'b1;
+    end
+    if (step < STEPS - 2)
+      trials[step + 1] = code | (1 << (4 - step));
+    else if (step == STEPS - 2)
+      trials[step + 1] = !kept ? 0 : ((code == 63) ? 63 : code + 1);
+  endtask
+
+  // Follows the search from release, and stops at falling edge abort_at when it is not 0.
+  task automatic follow_search(input integer abort_at);
+    integer step, position;
+    code      = 0;
+    kept_ones = 0;
+    kept      = 1'b0;
+    for (int k = 0; k < STEPS; k++) ones[k] = 0;
+    trials[0] = 32;
+
+    // Values are read before the edge updates them, so they are those the edge acts on.
+    for (int edge_count = 1; edge_count <= SEARCH; edge_count++) begin
+      @(negedge clk);
+      if (edge_count == abort_at) return;
+      step     = (edge_count - 1) / STEP;
+      position = (edge_count - 1) % STEP + 1;
+      if (short !== 1'b1 || done !== 1'b0)
+        report(SEQUENCE, $sformatf("short %b, done %b at falling edge %0d of the search",
+                                   short, done, edge_count));
+      if (position > SETTLE) begin
+        if (trim !== trials[step])
+          report(TRIAL, $sformatf("step %0d counted at trim %0d, expected %0d", step + 1, trim,
+                                  trials[step]));
+        ones[step] += dout;
+      end
+      if (position == STEP) next_trial(step);
+    end
+  endtask
+
+  // ONE CASE
+  integer nearest, final_code, below_code, above_code, below_ones, above_ones;
+  bit     counts_tied, decided;
+  real    residue;
+  string  line;
+
+  task automatic run_case(input string name, input real offset_mv, input integer abort_at);
+    case_name = name;
+    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
+    loop.offset_mv = offset_mv;
+
+    // search, broken by a reset in the middle when asked
+    apply_reset();
+    if (abort_at > 0) begin
+      follow_search(abort_at);
+      apply_reset();
+    end
+    follow_search(0);
+
+    // done and short move together on the last falling edge
+    @(posedge clk);
+    if (done !== 1'b1 || short !== 1'b0)
+      report(SEQUENCE, $sformatf("done %b, short %b after falling edge %0d", done, short, SEARCH));
+    final_code = trim;
+
+    // rounding candidates, code 1 from the sixth step when no bit was kept
+    if (kept) begin
+      below_code = code;
+      below_ones = kept_ones;
+      above_code = trials[STEPS - 1];
+      above_ones = ones[STEPS - 1];
+    end else begin
+      below_code = 0;
+      below_ones = ones[STEPS - 1];
+      above_code = 1;
+      above_ones = ones[STEPS - 2];
+    end
+    counts_tied = distance(above_ones) == distance(below_ones);
+
+    // The nearer count wins, and a tie may go either way.
+    if (distance(above_ones) < distance(below_ones))
+      decided = final_code == above_code;
+    else if (distance(above_ones) > distance(below_ones))
+      decided = final_code == below_code;
+    else
+      decided = final_code == above_code || final_code == below_code;
+    if (!decided)
+      report(DECISION, $sformatf("trim %0d after counts of %0d at code %0d and %0d at code %0d",
+                                 final_code, below_ones, below_code, above_ones, above_code));
+
+    // A code whose residue lies within one count (0.146 mV) of the smallest is accepted, and so
+    // is either rounding candidate when their counts tie. A count errs by up to about one count
+    // (the integrators' states at the ends of its window), so the counts a quarter LSB either
+    // side of a half-LSB point sometimes tie.
+    nearest = 0;
+    for (int c = 1; c < 64; c++)
+      if (magnitude(offset_mv + trim_mv[c]) < magnitude(offset_mv + trim_mv[nearest]))
+        nearest = c;
+    residue = offset_mv + trim_mv[final_code];
+    if (magnitude(residue) > magnitude(offset_mv + trim_mv[nearest]) + RESOLUTION &&
+        !(counts_tied && (nearest == below_code || nearest == above_code) &&
+          (final_code == below_code || final_code == above_code)))
+      report(NEAREST, $sformatf("trim %0d leaves %+.3f mV, code %0d leaves %+.3f mV", final_code,
+                                residue, nearest, offset_mv + trim_mv[nearest]));
+
+    // trim holds after done
+    repeat (HOLD) begin
+      @(posedge clk);
+      if (trim !== final_code[5:0] || done !== 1'b1 || short !== 1'b0)
+        report(HOLDING, $sformatf("after done: trim %0d, done %b, short %b", trim, done, short));
+    end
+
+    line = $sformatf("%-9s %-16s offset %+8.3f mV  trim %2d  residue %+.3f mV  nearest %2d",
+                     set_name, name, offset_mv, final_code, residue, nearest);
+    line = {line, $sformatf("  counts %0d %0d", below_ones, above_ones)};
+    if (counts_tied) line = {line, "  tied"};
+    $display("%s", line);
+  endtask
+
+  // Offsets a quarter step either side of the point midway between codes k and k + 1.
+  task automatic run_half_pair(input integer k);
+    real middle, step;
+    middle = (trim_mv[k] + trim_mv[k + 1]) / 2.0;
+    step   = trim_mv[k + 1] - trim_mv[k];
+    run_case($sformatf("half_%0d_lower", k), -middle + step / 4.0, 0);
+    run_case($sformatf("half_%0d_upper", k), -middle - step / 4.0, 0);
+  endtask
+
+  // CASES
+  initial begin
+    void'($value$plusargs("set=%s", set_name));
+    void'($value$plusargs("trim_lsb_mv=%f", trim_lsb_mv));
+    read_table();
+
+    // Reset is asserted after a zero delay, once every process waits on its events, so the
+    // logic's asynchronous reset sees the edge at time zero.
+    #0;
+    rst_n      = 1'b0;
+    reset_seen = 1'b1;
+
+    run_half_pair(0);
+    run_half_pair(15);
+    run_half_pair(62);
+    run_case("past_code_0", -trim_mv[0] + 1.5, 0);
+    run_case("past_code_63", -trim_mv[63] - 1.5, 0);
+    run_case("spread_minus", -11.04, 0);
+
+    // These depend little on the table's steps, so they run with the ideal table only.
+    if (trim_file == "") begin
+      run_case("zero", -trim_mv[32], 0);
+      run_half_pair(32);
+      run_case("reset_midway", -4.33, 2 * STEP + SETTLE + COUNT / 2);
+    end
+
+    $display("end of %s: failures %0d, unknown outputs %0d", set_name, failures, unknown_outputs);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,184 @@
+Trim array bit weights: charge into held summing nodes at code 0, each single bit and code 63
+
+.param tclk = 390.625n
+.csparam tc = {tclk}
+.csparam vref = {vrefp - vrefn}
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrp rps 0 {vrefp}
+Rrp rps vrefp 10
+Crp vrefp 0 1n
+Vrn rns 0 {vrefn}
+Rrn rns vrefn 10
+Crn vrefn 0 1n
+Vcm cms 0 {vcm}
+Rcm cms vcm 10
+Ccm vcm 0 1n
+
+* CLOCK AND CONTROLS
+* CLK rises at tclk/2 + k tclk, so phase 2 of cycle k runs from (k + 1) tclk to (k + 1.5) tclk.
+Vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+Rclk clks clk 50
+Vd ds 0 0
+Rd ds d 1k
+Vdb dbs 0 {vdd}
+Rdb dbs db 1k
+Vshort shorts 0 {vdd}
+Rshort shorts short 1k
+Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
+
+* PHASE LOADS
+* The rest of the modulator, at the loads the clkgen drivers are sized for.
+Cp1e p1e 0 0.3p
+Cp1eb p1eb 0 0.3p
+Cp2e p2e 0 0.3p
+Cp2eb p2eb 0 0.3p
+Cp1 p1 0 0.2p
+Cp1b p1b 0 0.2p
+Cp2 p2 0 0.2p
+Cp2b p2b 0 0.2p
+Csi si 0 0.15p
+Csib sib 0 0.15p
+Css ss 0 0.15p
+Cssb ssb 0 0.15p
+Cfd fd 0 0.15p
+Cfdb fdb 0 0.15p
+Cfn fn 0 0.15p
+Cfnb fnb 0 0.15p
+Cclkq clkq 0 10f
+
+* CODES
+* Cycles 0 and 1 run at code 0, and cycles 2 to 9 at codes 0, 1, 2, 4, 8, 16, 32 and 63.
+* Codes change a quarter period into phase 1, while every bit sits on its reset tap, and the
+* bits are 2 ns apart because edges that coincide to within rounding stop the run with a
+* timestep too small.
+Vt0 t0s 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk + 1n} {vdd} {4.75*tclk} {vdd} {4.75*tclk + 1n} 0
++ {9.75*tclk} 0 {9.75*tclk + 1n} {vdd})
+Vt1 t1s 0 pwl(0 0 {4.75*tclk + 2n} 0 {4.75*tclk + 3n} {vdd} {5.75*tclk + 2n} {vdd}
++ {5.75*tclk + 3n} 0 {9.75*tclk + 2n} 0 {9.75*tclk + 3n} {vdd})
+Vt2 t2s 0 pwl(0 0 {5.75*tclk + 4n} 0 {5.75*tclk + 5n} {vdd} {6.75*tclk + 4n} {vdd}
++ {6.75*tclk + 5n} 0 {9.75*tclk + 4n} 0 {9.75*tclk + 5n} {vdd})
+Vt3 t3s 0 pwl(0 0 {6.75*tclk + 6n} 0 {6.75*tclk + 7n} {vdd} {7.75*tclk + 6n} {vdd}
++ {7.75*tclk + 7n} 0 {9.75*tclk + 6n} 0 {9.75*tclk + 7n} {vdd})
+Vt4 t4s 0 pwl(0 0 {7.75*tclk + 8n} 0 {7.75*tclk + 9n} {vdd} {8.75*tclk + 8n} {vdd}
++ {8.75*tclk + 9n} 0 {9.75*tclk + 8n} 0 {9.75*tclk + 9n} {vdd})
+Vt5 t5s 0 pwl(0 0 {8.75*tclk + 10n} 0 {8.75*tclk + 11n} {vdd})
+Rt0 t0s trim0 1k
+Rt1 t1s trim1 1k
+Rt2 t2s trim2 1k
+Rt3 t3s trim3 1k
+Rt4 t4s trim4 1k
+Rt5 t5s trim5 1k
+
+* DEVICE UNDER TEST
+Xt trim5 trim4 trim3 trim2 trim1 trim0 vrefp vrefn p1 p1b p2 p2b trp trn vdd 0 trimdac
+
+* TOP PLATES
+* int1's own top-plate switches, Cs1 and wire estimate. The summing nodes are bench sources at
+* VCMI, standing in for ota1's virtual ground, and each sees the array only through its switch.
+* A source straight on the top plates rings under the trapezoidal rule (the current alternates
+* sign from point to point), and a window cut at an arbitrary point then reads up to 0.3 fC.
+XMTCP trp p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
+XMTCN trn p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
+XMTSP trp p2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
+XMTSN trn p2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
+CWTP trp 0 80f
+CWTN trn 0 80f
+XCSP trp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; Cs1 as int1
+XCSN trn bn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; Cs1 as int1
+Vsp sump 0 {vrefp}
+Vsn sumn 0 {vrefp}
+
+* CS1 SCALE CYCLE
+* In phase 2 of cycle 1 the Cs1 bottom plates leave VCM for VREFN and VREFP, and return in
+* the next phase 1. Slow ramps keep the top plates near VCMI while the charge passes.
+Vbp bps 0 pwl(0 {vcm} {2*tclk + 20n} {vcm} {2*tclk + 40n} {vrefn} {2.5*tclk + 60n} {vrefn}
++ {2.5*tclk + 100n} {vcm})
+Rbp bps bp 50
+Vbn bns 0 pwl(0 {vcm} {2*tclk + 20n} {vcm} {2*tclk + 40n} {vrefp} {2.5*tclk + 60n} {vrefp}
++ {2.5*tclk + 100n} {vcm})
+Rbn bns bn 50
+
+.control
+set num_threads=1
+save i(vsp) i(vsn) i(vrn) v(p2e)
+* Steps of 0.5 ns agree with 0.1 ns to 0.001 LSB in every step, at a quarter of the run time.
+tran 0.5n 4.5u
+
+* CHARGE OF EACH CYCLE
+* Charge is read from the running trapezoidal sum of each summing-node current, which is the
+* simulator's own charge balance. meas integ read up to 6 fC off it over the same windows, so
+* it is not used. A window runs from 20 ns after one code change to 20 ns after the next,
+* while both summing-node switches are open, and holds exactly one phase 2. Each window edge
+* takes the first stored point at or after it, where the sums are flat.
+let qsump = integ(i(vsp))
+let qsumn = integ(i(vsn))
+let phase2 = v(p2e)
+let npoint = length(time)
+let ncycle = 10
+let edge = vector(ncycle + 1)
+let k = 0
+while k le ncycle
+  let tedge = (k + 0.75)*tc + 20n
+  let edge[k] = floor(npoint*mean(time lt tedge) + 0.5)
+  if edge[k] ge npoint
+    echo "error: window edge $&k lies past the end of the run"
+    quit 1
+  end
+  if phase2[edge[k]] gt 0.1
+    echo "error: window edge $&k falls inside phase 2"
+    quit 1
+  end
+  let k = k + 1
+end
+let qdiff = vector(ncycle)
+let k = 0
+while k lt ncycle
+  let ia = edge[k]
+  let ib = edge[k + 1]
+  let qdiff[k] = (qsumn[ib] - qsumn[ia]) - (qsump[ib] - qsump[ia])
+  let k = k + 1
+end
+
+* SCALE
+* Cycle 1 moves Cs1 by the full reference on top of code 0, which cycle 2 repeats alone.
+let cs1 = (qdiff[1] - qdiff[2])/vref
+let cs1_pf = 1e12*cs1
+if cs1_pf lt 1.5 or cs1_pf gt 2.5
+  echo "error: Cs1 reads $&cs1_pf pF"
+  quit 1
+end
+echo "cs1_pf = $&cs1_pf"
+let idivider = i(vrn)
+let divider_ua = 1e6*mean(idivider[edge[ncycle - 1],edge[ncycle]])
+echo "divider_ua = $&divider_ua"
+
+* WEIGHTS
+let trim = 1e3*qdiff[2,9]/cs1
+let code0_mv = trim[0]
+let weight0_mv = trim[1] - trim[0]
+let weight1_mv = trim[2] - trim[0]
+let weight2_mv = trim[3] - trim[0]
+let weight3_mv = trim[4] - trim[0]
+let weight4_mv = trim[5] - trim[0]
+let weight5_mv = trim[6] - trim[0]
+let code32_mv = trim[6]
+let code63_mv = trim[7]
+let lsb_mv = (code63_mv - code0_mv)/63
+let sum63 = weight0_mv + weight1_mv + weight2_mv + weight3_mv + weight4_mv + weight5_mv
+let superposition_lsb = (sum63 - (code63_mv - code0_mv))/lsb_mv
+echo "code0_mv = $&code0_mv"
+echo "weight0_mv = $&weight0_mv"
+echo "weight1_mv = $&weight1_mv"
+echo "weight2_mv = $&weight2_mv"
+echo "weight3_mv = $&weight3_mv"
+echo "weight4_mv = $&weight4_mv"
+echo "weight5_mv = $&weight5_mv"
+echo "code32_mv = $&code32_mv"
+echo "code63_mv = $&code63_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "superposition_lsb = $&superposition_lsb"
+.endc
+
+.end

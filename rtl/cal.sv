@@ -1,0 +1,113 @@
+// Start-up search of the modulator's offset trim code.
+module cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       dout,
+  output logic [5:0] trim,
+  output logic       short,
+  output logic       done
+);
+
+  localparam logic [12:0] WAIT_LAST  = 13'd63;     // 64 cycles for the loop to settle
+  localparam logic [12:0] COUNT_LAST = 13'd8191;   // 8192 cycles counted
+  localparam logic [13:0] HALF       = 14'd4096;
+  localparam logic [2:0]  LAST_STEP  = 3'd6;
+
+  typedef enum logic [1:0] {
+    SETTLE,
+    COUNT,
+    FINISHED
+  } state_t;
+
+  state_t      state;
+  logic [2:0]  step;        // 0 to 5 set bits 5 to 0, 6 is the rounding count
+  logic [12:0] cycle;
+  logic [13:0] ones;
+  logic [5:0]  code;        // bits kept so far
+  logic [13:0] kept_ones;   // ones counted at code
+  logic        kept_valid;  // some bit was kept, so kept_ones belongs to code
+  logic [13:0] last_ones;   // ones of the previous step
+  logic [5:0]  probe;
+
+  // TRIAL CODE
+  // Step s tries code with bit 5 - s set. The rounding count tries code + 1. When no bit was
+  // kept, code 1 was counted in the sixth step, so the rounding count tries code 0 instead.
+  always_comb begin
+    if (step < LAST_STEP)
+      probe = code | (6'd1 << (3'd5 - step));
+    else if (!kept_valid)
+      probe = 6'd0;
+    else if (code == 6'd63)
+      probe = code;
+    else
+      probe = code + 6'd1;
+  end
+
+  // DISTANCE FROM HALF
+  function automatic logic [13:0] distance(input logic [13:0] count);
+    distance = (count >= HALF) ? count - HALF : HALF - count;
+  endfunction
+
+  // SEARCH
+  // DOUT is valid while CLK is low, so every register moves on the falling edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= SETTLE;
+      step       <= '0;
+      cycle      <= '0;
+      ones       <= '0;
+      code       <= '0;
+      kept_ones  <= '0;
+      kept_valid <= 1'b0;
+      last_ones  <= '0;
+      trim       <= 6'd32;
+      short      <= 1'b1;
+      done       <= 1'b0;
+    end else begin
+      case (state)
+        SETTLE: begin
+          trim <= probe;
+          if (cycle == WAIT_LAST) begin
+            cycle <= '0;
+            ones  <= '0;
+            state <= COUNT;
+          end else begin
+            cycle <= cycle + 13'd1;
+          end
+        end
+
+        COUNT: begin
+          ones  <= ones + {13'd0, dout};
+          cycle <= cycle + 13'd1;
+          if (cycle == COUNT_LAST) begin
+            cycle <= '0;
+            if (step < LAST_STEP) begin
+              // keep the bit while the loop still reads below half
+              if (ones + {13'd0, dout} < HALF) begin
+                code       <= probe;
+                kept_ones  <= ones + {13'd0, dout};
+                kept_valid <= 1'b1;
+              end
+              last_ones <= ones + {13'd0, dout};
+              step      <= step + 3'd1;
+              state     <= SETTLE;
+            end else begin
+              if (!kept_valid)
+                trim <= (distance(last_ones) < distance(ones + {13'd0, dout})) ? 6'd1 : 6'd0;
+              else if (distance(ones + {13'd0, dout}) < distance(kept_ones))
+                trim <= probe;
+              else
+                trim <= code;
+              short <= 1'b0;
+              done  <= 1'b1;
+              state <= FINISHED;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
