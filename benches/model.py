@@ -243,8 +243,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BenchError, OSError, ValueError, KeyError,
-            subprocess.TimeoutExpired) as problem:
-        blocks.fail(problem)
+    blocks.run(main)

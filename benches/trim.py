@@ -2,7 +2,6 @@
 """Trim bench: one part's offset and trim weights, then the start-up search around the model."""
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -63,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BenchError, OSError, ValueError, KeyError,
-            subprocess.TimeoutExpired) as problem:
-        blocks.fail(problem)
+    blocks.run(main)

@@ -3,8 +3,7 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, and again later by reading the plan
 and the specification. Each finding below is a case that failed the plan, with its fix and the
-bench or run that covers it. A run that does not exist yet is marked as coming later, and its
-part stands in ``signoff/pending``.
+bench or run that covers it. "CI" is the run named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -52,23 +51,27 @@ part stands in ``signoff/pending``.
        to one step, 1.15 mV at ff_hot.
      - Trim voltage of about 108 mV, a seventh count that rounds the search, and OTA offset
        within 10 mV at 3 sigma.
-     - The trim voltage is 109 mV from an 11-segment divider (``benches/trimdac_check.sp``
-       reads 0.508 mV a step at tt). The trim bench, ``cal_sim`` and ``offset_trimmed`` come
-       with the model and the calibration logic.
+     - The trim voltage is 109 mV from an 11-segment divider. ``trim_array`` reads steps of
+       0.504 mV, 0.543 mV and 0.466 mV at tt, ss_cold and ff_hot. ``cal_sim`` searches the
+       range ends, beyond them and a quarter step either side of half-step points (0 failures
+       in CI), and ``offset_trimmed`` leaves -0.34 mV to 0.29 mV over 20 samples at each of
+       the three corners (CI).
    * - DR6
      - serious
      - A 5 uV flicker line needs input devices large enough to break the 180 ns settling
        window.
      - Flicker line of 8 uV with about 250 um2 a device, 2.0 pF summing-node budget.
-     - The model takes ota1's ``.noise`` at each corner (coming later). ``sndr`` at every corner.
+     - The ``model`` bench runs ota1's ``.noise`` deck at each corner and takes its thermal and
+       flicker figures. ``sndr`` reads 80.72 dB, 81.10 dB and 80.07 dB at tt, ss_cold and
+       ff_hot (CI).
    * - DR7
      - serious
      - The output kicks the wrong way at the start of phase 2, so ota1 travels 0.52 V, and a
        59 degree cell settles in 182 ns to 199 ns.
      - Design for 18 MHz and 65 degrees with the slew budget over 0.52 V.
      - ``int1_settle`` presets int1 to -0.71 V and +0.81 V and applies the largest steps,
-       +0.28 V and -0.27 V. It reads 0.0019% at ss_cold on the schematic. The extracted run
-       comes with the layout.
+       +0.28 V and -0.27 V. It reads 0.0019% at ss_cold on the schematic and 0.078% and 0.030%
+       on the extracted int1 (CI, ``signoff/int1.toml``).
    * - DR8
      - minor
      - The settling bench without the trim array is about 15% too fast.
@@ -78,13 +81,15 @@ part stands in ``signoff/pending``.
      - minor
      - With a2 = 0.5 int2 passes its swing at -1 dBFS, and above 0.8 FS DC it runs away.
      - a2 = 0.25, b2 = 0.125, largest specified input 0.8 FS.
-     - A model sweep of DC input to full scale (coming later with the model).
+     - ``make model-sweep`` runs the model from -1.0 to +1.0 of full scale at the three corners
+       (``doc/model_sweep.md``). int2 stays below 0.7 V differential up to 0.9 of full scale
+       and reaches that limit at 0.95.
    * - DR10
      - minor
      - Trim top plates on the summing nodes give back in phase 1 the charge of phase 2.
      - Trim top plates on Cs1's top plates. The kT/C of the array is in the noise budget.
-     - ``benches/trimdac_check.sp`` reads -16.27 mV at code 0 and +15.71 mV at code 63 at tt.
-       The trim bench of the model comes later.
+     - ``trim_array`` reads -16.14 mV at code 0 and +15.63 mV at code 63 at tt (CI). The model
+       adds the array's kT/C to Cs1's sampled noise (see M1).
    * - DR11
      - serious
      - Cs2's bottom plates returning to VREFN push common-mode charge into int2 and lift its
@@ -128,14 +133,16 @@ part stands in ``signoff/pending``.
        against 8 uV budgeted.
      - Long, large sinks and sources with a low gm per current, the CMFB steering 8 of 18 sink
        units, the input pair at 512 um2 a device.
-     - ``ota1_noise`` at every corner, row ``ota1_flicker`` at 8 uV (6.3 uV to 6.7 uV).
+     - ``ota1_noise`` at every corner, row ``ota1_flicker`` at 8 uV (6.3 uV to 6.7 uV). The
+       ``model`` bench takes the same figures into ``sndr``.
    * - DR14
      - serious
      - The folding sources had 2.15 times the input pair's gm, so ota1's thermal noise was about
        four times the pair's.
      - Sources at 0.68 times and sinks at 0.18 times the pair's gm. A 1.15 pF load across the
        outputs holds the noise bandwidth near 35 MHz.
-     - ``ota1_noise`` at every corner, row ``ota1_thermal`` at 8 uV (5.5 uV to 6.8 uV).
+     - ``ota1_noise`` at every corner, row ``ota1_thermal`` at 8 uV (5.5 uV to 6.8 uV). The
+       ``model`` bench takes the same figures into ``sndr``.
    * - DR15
      - minor
      - ``int1_loop`` carried the trim array as one capacitor to VREFP.
@@ -206,3 +213,27 @@ part stands in ``signoff/pending``.
        from outside.
      - LVS of int1. ``int2_loop``, ``dsm_dc``.
 
+   * - C1
+     - serious
+     - Found while writing the calibration logic. DR5's seventh count at the found code plus one
+       has nothing to compare with when the search kept no bit, because code 0 is never
+       counted. An offset just inside the bottom of the range would end one step high.
+     - When no bit was kept, the seventh count is made at code 0 and compared with code 1's
+       count from the sixth step.
+     - ``cal_sim``: the quarter-step pair about the 0/1 point and the offset beyond code 0, with
+       the ideal table and with unequal bit weights.
+   * - C2
+     - minor
+     - Found in ``cal_sim``. One 8,192-cycle count errs by about one count, so a quarter step
+       from a half-step point the two rounding counts can tie, and 2 of 29 searches at
+       -0.375 mV kept the farther code (0.375 mV left).
+     - Kept: the residue stays within half a step plus the counting resolution of 0.146 mV.
+     - ``cal_sim`` checks that each search follows its own counts and accepts either code only
+       on a tie. ``offset_trimmed`` at three corners with 20 samples each.
+   * - M1
+     - minor
+     - Found while writing the model. The sampled-noise line of the budget, 8kT/(Cs1 OSR),
+       leaves out the trim array, whose top plates share Cs1's and whose charge noise adds
+       Ctrim/Cs1 (about 28% at tt) to that line's power.
+     - The model adds the array's charge to Cs1's sampled noise.
+     - The ``model`` bench prints ``ktc_uv`` at every corner and takes it into ``sndr``.

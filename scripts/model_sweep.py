@@ -89,7 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BenchError, OSError, ValueError, KeyError) as problem:
-        blocks.fail(problem)
+    blocks.run(main)

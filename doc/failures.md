@@ -182,3 +182,46 @@ named where it was a bench of the project.
 - **Wide met3 notches.** Links 0.6 um wide between the dummy plates left notches that Magic's
   met3.3c flags beside wide metal. The ring's plates are now joined over their whole width.
 
+
+## Model, calibration and measurement
+
+- **Slow first step run for the model.** `benches/int1_step.sp` first asked for 0.2 ns steps,
+  which ngspice takes as the largest step over the whole run, not only over the saved cycle. The
+  extracted int1 then took 6.5 minutes at tt. At 0.5 ns it takes about 3 minutes, and the tail
+  fit stays above the run's own tolerance because it uses only the part of the tail from 8% to
+  1% of the step.
+- **Phase 2 of the wrong cycle.** The first fit of the step run took the first point with the
+  phase-2 clock high as the window's start, but the saved cycle begins while the previous
+  phase 2 is still ending, so the window came out empty. The start is now the rising edge of
+  the phase-2 clock inside the saved cycle, and a run with other than one such edge stops.
+- **Cells twice in the model's decks.** The block decks `.include` the schematics of bias,
+  clkgen, trimdac and the rest, and the command bench also includes signoff's netlist of the
+  same cells. ngspice kept the first definitions, those of the netlist, and warned. The bench
+  now drops a deck's `.include` of any cell that the netlist defines.
+- **Trim search one cycle short.** The trim bench released reset in the same time step as a
+  falling edge, so whether the logic counted that edge depended on event order, and once the
+  testbench read its ports 1 ns after each edge the search took 57,791 cycles. Reset is now
+  released with a rising edge.
+- **Four-term window too leaky.** A 4-term Blackman-Harris window (side lobes at -92 dB) read
+  84.5 dB on a test record of second-order shaped noise whose SNDR is 93.4 dB, because its side
+  lobes carried the strong noise above the band into the band. The 7-term window (-180 dB) reads
+  93.45 dB.
+- **Warm slow corner in the flow.** The first flow used the ss, 100 C, 1.60 V Liberty as its slow
+  corner. At 1.6 V the sky130hd cells are slower cold (18.00 ns of setup slack at -40 C against
+  18.54 ns at 100 C on the same layout), so the slow corner is now ss, -40 C, 1.60 V.
+- **Hold buffers from the setup margin.** One clock uncertainty of 0.25 ns for setup and hold made
+  the flow insert 43 hold buffers between falling-edge registers. A hold uncertainty of 0.1 ns
+  left none, with 0.154 ns of hold slack at the fast corner.
+- **`$isunknown` on a concatenation.** In Icarus 13.0 `$isunknown({trim, short, done})` returned 1
+  for known bits, and the first reset test counted 3,322,866 unknown outputs. Each output is now
+  tested on its own.
+- **Synchronous reset hidden at time zero.** The calibration bench's clock started as X, and its
+  first edge at time zero reset a synchronous-reset variant of the logic, so the reset test read
+  no unknown output for it. The clock now starts low and reset is asserted after time zero, and
+  that variant gives 4 unknown outputs.
+- **Rounding ties at a quarter step.** One 8,192-cycle count errs by up to about one count,
+  from the integrators' states at the window ends, so the 1.7-count gap between the two rounding
+  candidates a quarter step from a half-step point can close to a tie. In 29 searches at
+  -0.375 mV with the ideal table, 2 tied and kept code 32 (0.375 mV left) instead of 33. The
+  residue stays within half a step plus the counting resolution, so the logic is kept, and the
+  bench accepts either code only where the counts tie.
