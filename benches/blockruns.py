@@ -151,11 +151,3 @@ def mim_values(sizes, env, name="mim"):
 def fail(message):
     print("error: " + str(message), file=sys.stderr)
     sys.exit(1)
-
-
-def run(main):
-    """Runs a bench's main, turning any failure into one error line and a non-zero exit."""
-    try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as problem:
-        fail(problem)

@@ -171,6 +171,8 @@ def main():
     # BLOCK RUNS
     caps = coefficients(env)
     gain, _ = blocks.run_deck("benches/ota_gain.sp", "ota_gain", env)
+    # ngspice has no periodic noise analysis, so ota1's thermal and flicker figures are
+    # estimates from .noise of ota1 in its integrating-phase network.
     noise, _ = blocks.run_deck("benches/ota1_noise.sp", "ota1_noise", env)
     trim, _ = blocks.run_deck("benches/trim_weights.sp", "trim_weights", env)
     _, step_folder = blocks.run_deck("benches/int1_step.sp", "int1_step", env)
@@ -243,4 +245,8 @@ def main():
 
 
 if __name__ == "__main__":
-    blocks.run(main)
+    try:
+        main()
+    except (blocks.BenchError, OSError, ValueError, KeyError,
+            subprocess.TimeoutExpired) as problem:
+        blocks.fail(problem)

@@ -2,6 +2,7 @@
 """Trim bench: one part's offset and trim weights, then the start-up search around the model."""
 
 import os
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -62,4 +63,8 @@ def main():
 
 
 if __name__ == "__main__":
-    blocks.run(main)
+    try:
+        main()
+    except (blocks.BenchError, OSError, ValueError, KeyError,
+            subprocess.TimeoutExpired) as problem:
+        blocks.fail(problem)

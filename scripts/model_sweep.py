@@ -89,4 +89,7 @@ def main():
 
 
 if __name__ == "__main__":
-    blocks.run(main)
+    try:
+        main()
+    except (blocks.BenchError, OSError, ValueError, KeyError) as problem:
+        blocks.fail(problem)
