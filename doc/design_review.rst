@@ -237,3 +237,13 @@ bench or run that covers it. "CI" is the run named in the README's results.
        Ctrim/Cs1 (about 28% at tt) to that line's power.
      - The model adds the array's charge to Cs1's sampled noise.
      - The ``model`` bench prints ``ktc_uv`` at every corner and takes it into ``sndr``.
+   * - C3
+     - minor
+     - Found while routing the calibration logic. TRIM and SHORT change on the falling edge of
+       CLK and settle 2.5 ns to 3 ns after it at the slow Liberty corner, about the clock
+       generator's non-overlap, so the first phase 2 after a code change can take part of the
+       old code.
+     - Kept: each step waits 64 cycles before it counts, and the code never changes within a
+       count.
+     - ``cal_sim`` checks that every counted edge sees the step's trial code. No analog run
+       covers the mixed phase.
