@@ -23,7 +23,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_deck(deck, name, env, replace=None, minutes=30):
+def run_deck(deck, name, env, minutes=30):
     """Runs a bench deck with this corner's header and netlist, returns its printed figures."""
     with open(os.path.join(ROOT, deck)) as source:
         lines = source.read().split("\n")
@@ -35,10 +35,6 @@ def run_deck(deck, name, env, replace=None, minutes=30):
             if not (line.lower().startswith(".include") and
                     os.path.basename(line.split()[-1]).lower().replace(".spice", "") in cells)]
     body = "\n".join(kept).replace("$ROOT", ROOT)
-    for old, new in (replace or {}).items():
-        if old not in body:
-            raise BenchError("%s: no line '%s' to replace" % (deck, old))
-        body = body.replace(old, new)
     folder = os.path.join(env["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
