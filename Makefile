@@ -18,16 +18,16 @@ check-env:
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
 
 # WHOLE MODULATOR AT ONE CORNER
-dsm: check-env
+dsm: check-env extracted
 	$(SIGNOFF) sim signoff/dsm.toml dsm_dc --corner $(CORNER)
 
 # MODEL
 # The model bench at one corner: block runs, then the model's sine and DC runs.
-model: check-env layout
+model: check-env layout extracted
 	$(SIGNOFF) sim signoff/dsm.toml model --corner $(CORNER)
 
 # DC sweep of the model from -1 to +1 of full scale at three corners, outside CI.
-model-sweep: check-env layout
+model-sweep: check-env layout extracted
 	$(PYTHON) scripts/model_sweep.py
 
 # LAYOUT
@@ -35,6 +35,16 @@ layout: build/gds/int1.gds
 
 build/gds/int1.gds: layout/int1.py circuits/int1.spice circuits/ota1.spice circuits/bootsw.spice
 	$(LAYOUT_PYTHON) layout/int1.py $@
+
+# EXTRACTED INT1
+# Magic's extraction with the parallel fingers of each device joined into one instance, which
+# signoff matches against the schematic before any bench simulates it.
+.PHONY: extracted
+extracted: build/extracted/int1_merged.spice
+
+build/extracted/int1_merged.spice: build/gds/int1.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/int1.toml int1 -D int1_extracted=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice $@
 
 # picture of the layout for the documents
 layout-png: build/gds/int1.gds
@@ -49,11 +59,18 @@ datasheet: check-env
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/datasheet_plots.py --run $(DATASHEET_RUN) --run-name "$(DATASHEET_RUN_NAME)" --out doc --quant
 
+# RESULTS TABLE
+# Written into the README and the datasheet from the last sign-off runs; name the run.
+RESULTS_RUN ?= the last signoff run of signoff/dsm.toml and signoff/int1.toml
+.PHONY: results
+results:
+	$(PYTHON) scripts/results_table.py --run-name "$(RESULTS_RUN)" build/signoff/dsm build/signoff/int1
+
 # TESTS AND SIGN-OFF
 test: test-measure signoff
 
 # The configurations run side by side, each into its own log, which is printed when all are done.
-signoff: check-env layout
+signoff: check-env layout extracted
 	@mkdir -p build
 	@pids=(); \
 	for config in $(CONFIGS); do \
@@ -72,7 +89,7 @@ test-measure:
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-crossings: check-env layout
+crossings: check-env layout extracted
 	$(PYTHON) scripts/crossings.py
 
 # SWITCH RUN

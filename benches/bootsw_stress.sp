@@ -21,7 +21,7 @@ Cs out 0 2p
 
 .control
 set num_threads=1
-tran 0.1n 1560n
+tran 0.025n 1660n
 
 * settling 150 ns after the switch closes on each step
 meas tran vup find v(out) at=1518n
@@ -44,9 +44,10 @@ let cp = v(xdut.cp)
 let cn = v(xdut.cn)
 let x = v(xdut.x)
 let z = v(xdut.z)
+let xb = v(xdut.xb)
 let vmax_ms = top(g - v(out), g - v(in), v(in) - v(out))
 echo vmax_ms = $&vmax_ms
-let vmax_mc = top(v(ckb) - 0, v(ckb) - cn, cn - 0)
+let vmax_mc = top(xb - 0, xb - cn, cn - 0)
 echo vmax_mc = $&vmax_mc
 let vmax_mp = top(g - cp, g - v(vdd), v(vdd) - cp)
 echo vmax_mp = $&vmax_mp
@@ -64,6 +65,10 @@ let vmax_my = top(v(ck) - cn, v(ck) - z, z - cn)
 echo vmax_my = $&vmax_my
 let vmax_mz = top(g - cn, g - z, z - cn)
 echo vmax_mz = $&vmax_mz
+let vmax_mi = top(x - 0, x - xb, xb - 0)
+echo vmax_mi = $&vmax_mi
+let vmax_mj = top(x - v(vdd), x - xb, xb - v(vdd))
+echo vmax_mj = $&vmax_mj
 let vmax_cb = vecmax(abs(cp - cn))
 echo vmax_cb = $&vmax_cb
 
@@ -71,7 +76,7 @@ echo vmax_cb = $&vmax_cb
 * 1.98 V, the top of the supply range, plus 0.1 V for edges
 let limit = 2.08
 let over = 0
-foreach device ms mc mp mk md mu mt mb my mz cb
+foreach device ms mc mp mk md mu mt mb my mz mi mj cb
   if vmax_$device gt limit
     let over = over + 1
     echo "error: $device over $&limit V"
@@ -91,11 +96,12 @@ let idd_ua = -idd*1e6
 echo idd_ua = $&idd_ua
 
 * TIME ABOVE THE SUPPLY MAXIMUM
-* At ff_hot the plate CN undershoots ground by about 90 mV while the switch opens, so a few devices
-* see up to 2.05 V for well under a nanosecond an edge. The total time above 1.99 V over the whole
-* run (four edges of each kind) is printed for the worst device. linearize opens a new plot, so
+* For each device and each clock edge, from 90 ns before the edge to 100 ns after, the time during
+* which the device sees more than 1.98 V, the top of the supply range. The threshold sits 5 mV
+* higher, because a device across the supply reads a few tenths of a mV above it. The 25 ps step
+* resolves the edges, where a 0.1 ns step read up to 0.2 ns more. linearize opens a new plot, so
 * this comes last.
-linearize v(xdut.g) v(xdut.cp) v(xdut.cn) v(xdut.x) v(xdut.z) v(ck) v(ckb) v(vdd) v(in) v(out)
+linearize v(xdut.g) v(xdut.cp) v(xdut.cn) v(xdut.x) v(xdut.z) v(xdut.xb) v(ck) v(ckb) v(vdd) v(in) v(out)
 define wider(u1,u2) (u1+u2+abs(u1-u2))/2
 define across(u1,u2,u3) wider(wider(abs(u1),abs(u2)),abs(u3))
 let g = v(xdut.g)
@@ -103,9 +109,10 @@ let cp = v(xdut.cp)
 let cn = v(xdut.cn)
 let x = v(xdut.x)
 let z = v(xdut.z)
+let xb = v(xdut.xb)
 let step = time[1] - time[0]
 let w_ms = across(g - v(out), g - v(in), v(in) - v(out))
-let w_mc = across(v(ckb), v(ckb) - cn, cn)
+let w_mc = across(xb, xb - cn, cn)
 let w_mp = across(g - cp, g - v(vdd), v(vdd) - cp)
 let w_mk = across(v(vdd) - x, v(vdd) - g, g - x)
 let w_md = across(v(ckb), v(ckb) - x, x)
@@ -114,16 +121,22 @@ let w_mt = across(z - cp, z - g, g - cp)
 let w_mb = across(g - v(in), g - cn, cn - v(in))
 let w_my = across(v(ck) - cn, v(ck) - z, z - cn)
 let w_mz = across(g - cn, g - z, z - cn)
+let w_mi = across(x, x - xb, xb)
+let w_mj = across(x - v(vdd), x - xb, xb - v(vdd))
 let w_cb = abs(cp - cn)
-let over_ns = 0
-foreach device ms mc mp mk md mu mt mb my mz cb
-  let above = w_$device gt 1.99
-  let span = mean(above)*length(above)*step*1e9
-  if span gt over_ns
-    let over_ns = span
+foreach device ms mc mp mk md mu mt mb my mz mi mj cb
+  let above = w_$device gt 1.985
+  let k = 0
+  while k lt 4
+    foreach start 195.3n 385.3n
+      let edge = $start + k*390.625n
+      let inside = (time ge edge - 90n) * (time lt edge + 100n)
+      let edge_ns = mean(above*inside)*length(above)*step*1e9
+      echo over_edge_ns = $&edge_ns
+    end
+    let k = k + 1
   end
 end
-echo over_ns = $&over_ns
 .endc
 
 .end

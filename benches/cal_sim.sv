@@ -11,18 +11,26 @@ module cal_sim;
   localparam integer SEARCH     = STEPS * STEP;      // 57,792 falling edges
   localparam integer HALF       = 4096;
   localparam integer HOLD       = 64;                // cycles checked after done
+  localparam integer PD_CYCLES  = 200;               // length of a power-down
+  localparam integer PD_LATENCY = 2;                 // falling edges of cal's PD synchronizer
   localparam real    RESOLUTION = 2.0 * 600.0 / COUNT;  // mV, one count
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       dout;
+  logic       loop_dout;
+  logic       pd = 1'b0;
   logic [5:0] trim;
   logic       short;
   logic       done;
   real        vin = 0.0;
 
-  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .dout(dout));
-  cal dut (.clk(clk), .rst_n(rst_n), .dout(dout), .trim(trim), .short(short), .done(done));
+  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .dout(loop_dout));
+  cal dut (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(pd), .trim(trim), .short(short),
+           .done(done));
+
+  // The modulator holds DOUT low while powered down.
+  assign dout = loop_dout & ~pd;
 
   initial forever #(PERIOD / 2.0) clk = ~clk;
 
@@ -77,7 +85,8 @@ module cal_sim;
 
   // FAILURE REPORTS
   // Each kind of failure counts once in a case, with its first occurrence printed.
-  typedef enum integer {RESET_STATE, SEQUENCE, TRIAL, DECISION, NEAREST, HOLDING, KINDS} kind_t;
+  typedef enum integer {RESET_STATE, SEQUENCE, TRIAL, DECISION, NEAREST, HOLDING, POWER_DOWN,
+                        KINDS} kind_t;
 
   integer failures = 0;
   string  case_name;
@@ -106,6 +115,31 @@ module cal_sim;
       report(RESET_STATE, $sformatf("held reset gave trim %0d, short %b, done %b", trim, short, done));
     #(PERIOD / 4.0);
     rst_n = 1'b1;
+  endtask
+
+  // POWER-DOWN
+  // PD moves a quarter period after a falling edge. The logic acts on it at the third falling
+  // edge, so the outputs are checked from the fourth rising edge of a power-down on. When PD
+  // breaks a search, the new search starts at the third falling edge after PD falls.
+  task automatic power_down(input logic [5:0] code_held, input bit short_held, input bit done_held);
+    @(negedge clk);
+    #(PERIOD / 4.0);
+    pd = 1'b1;
+    for (int rise = 1; rise <= PD_CYCLES; rise++) begin
+      @(posedge clk);
+      if (rise > PD_LATENCY + 1 &&
+          (trim !== code_held || short !== short_held || done !== done_held))
+        report(POWER_DOWN, $sformatf("rising edge %0d of a power-down: trim %0d, short %b, done %b",
+                                     rise, trim, short, done));
+    end
+    @(negedge clk);
+    #(PERIOD / 4.0);
+    pd = 1'b0;
+    repeat (PD_LATENCY) begin
+      @(negedge clk);
+      if (trim !== code_held || short !== short_held || done !== done_held)
+        report(POWER_DOWN, $sformatf("as PD falls: trim %0d, short %b, done %b", trim, short, done));
+    end
   endtask
 
   // REFERENCE SEARCH
@@ -162,16 +196,22 @@ module cal_sim;
   real    residue;
   string  line;
 
-  task automatic run_case(input string name, input real offset_mv, input integer abort_at);
+  typedef enum integer {NONE, RESET_MIDWAY, PD_MIDWAY, PD_AFTER_DONE} interrupt_t;
+
+  task automatic run_case(input string name, input real offset_mv, input interrupt_t interrupt,
+                          input integer abort_at);
     case_name = name;
     for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
     loop.offset_mv = offset_mv;
 
-    // search, broken by a reset in the middle when asked
+    // search, broken by a reset or a power-down when asked
     apply_reset();
-    if (abort_at > 0) begin
+    if (interrupt == RESET_MIDWAY) begin
       follow_search(abort_at);
       apply_reset();
+    end else if (interrupt == PD_MIDWAY) begin
+      follow_search(abort_at);
+      power_down(6'd32, 1'b1, 1'b0);
     end
     follow_search(0);
 
@@ -228,6 +268,17 @@ module cal_sim;
         report(HOLDING, $sformatf("after done: trim %0d, done %b, short %b", trim, done, short));
     end
 
+    // code kept through a later power-down
+    if (interrupt == PD_AFTER_DONE) begin
+      power_down(final_code[5:0], 1'b0, 1'b1);
+      repeat (HOLD) begin
+        @(posedge clk);
+        if (trim !== final_code[5:0] || done !== 1'b1 || short !== 1'b0)
+          report(HOLDING, $sformatf("after a power-down: trim %0d, done %b, short %b", trim, done,
+                                    short));
+      end
+    end
+
     line = $sformatf("%-9s %-16s offset %+8.3f mV  trim %2d  residue %+.3f mV  nearest %2d",
                      set_name, name, offset_mv, final_code, residue, nearest);
     line = {line, $sformatf("  counts %0d %0d", below_ones, above_ones)};
@@ -240,8 +291,8 @@ module cal_sim;
     real middle, step;
     middle = (trim_mv[k] + trim_mv[k + 1]) / 2.0;
     step   = trim_mv[k + 1] - trim_mv[k];
-    run_case($sformatf("half_%0d_lower", k), -middle + step / 4.0, 0);
-    run_case($sformatf("half_%0d_upper", k), -middle - step / 4.0, 0);
+    run_case($sformatf("half_%0d_lower", k), -middle + step / 4.0, NONE, 0);
+    run_case($sformatf("half_%0d_upper", k), -middle - step / 4.0, NONE, 0);
   endtask
 
   // CASES
@@ -259,15 +310,20 @@ module cal_sim;
     run_half_pair(0);
     run_half_pair(15);
     run_half_pair(62);
-    run_case("past_code_0", -trim_mv[0] + 1.5, 0);
-    run_case("past_code_63", -trim_mv[63] - 1.5, 0);
-    run_case("spread_minus", -11.04, 0);
+    run_case("past_code_0", -trim_mv[0] + 1.5, NONE, 0);
+    run_case("past_code_63", -trim_mv[63] - 1.5, NONE, 0);
+    run_case("spread_minus", -11.04, NONE, 0);
 
     // These depend little on the table's steps, so they run with the ideal table only.
     if (trim_file == "") begin
-      run_case("zero", -trim_mv[32], 0);
+      run_case("zero", -trim_mv[32], NONE, 0);
       run_half_pair(32);
-      run_case("reset_midway", -4.33, 2 * STEP + SETTLE + COUNT / 2);
+      run_case("reset_midway", -4.33, RESET_MIDWAY, 2 * STEP + SETTLE + COUNT / 2);
+
+      // The later break leaves a kept code and counts behind, which the new search must clear.
+      run_case("pd_midway", 6.61, PD_MIDWAY, 2 * STEP + SETTLE + COUNT / 2);
+      run_case("pd_rounding", -9.18, PD_MIDWAY, 6 * STEP + SETTLE + 100);
+      run_case("pd_after_done", 3.02, PD_AFTER_DONE, 0);
     end
 
     $display("end of %s: failures %0d, unknown outputs %0d", set_name, failures, unknown_outputs);

@@ -1,4 +1,4 @@
-Clock generator non-overlap and early-phase lead
+Clock generator non-overlap, early-phase lead, chopper phases and power-down
 
 .param period=390.625n
 
@@ -10,6 +10,13 @@ Vclk clks 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clks clk 500
 Vshort shorts 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
 Rshort shorts short 1k
+
+* MODES
+* CHOP rises in phase 2, after CHOP low has reset the toggle, and PD rises in phase 2 near the end.
+Vchop chops 0 pwl(0 0 {1.25*period} 0 {1.25*period+1n} {vdd})
+Rchop chops chop 1k
+Vpd pds 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
+Rpd pds pd 1k
 
 * QUANTIZER INPUT
 * The input changes sign every cycle, so D toggles and FD and FN take turns.
@@ -23,7 +30,7 @@ Chn inn 0 2p
 
 * DEVICES UNDER TEST
 Xq inp inn clkq d db vddq 0 quant
-Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vddc 0 clkgen
+Xc clk d db short chop pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb c1 c1b c2 c2b vddc 0 clkgen
 
 * LOADS
 Cp1e p1e 0 0.3p
@@ -43,13 +50,17 @@ Cfdb fdb 0 0.15p
 Cfn fn 0 0.15p
 Cfnb fnb 0 0.15p
 Cclkq clkq 0 10f
+Cc1 c1 0 0.1p
+Cc2 c2 0 0.1p
+Cc1b c1b 0 0.7p
+Cc2b c2b 0 0.7p
 Cd d 0 10f
 Cdb db 0 10f
 
 .ic v(d)=0 v(db)={vdd}
 
-.tran 0.1n {3.8*period}
-.save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb) v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) i(vdc) i(vdq)
+.tran 0.1n {5.8*period}
+.save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb) v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) v(clkq) v(c1) v(c1b) v(c2) v(c2b) i(vdc) i(vdq)
 
 .control
 set num_threads=1
@@ -126,9 +137,84 @@ foreach edge 2 2.5 3 3.5
   echo "lead_ns = $&leadb"
 end
 
-* SUPPLY CURRENT OVER TWO CYCLES
-let start = period
-let stop = 3*period
+* CHOPPER PHASES AT THE START OF PHASE 1
+* The chopper lines toggle at 1.5, 2.5 and 3.5 periods. At 2.5 C2 turns off and C1 on, at 3.5
+* the other way. Gaps are taken between half-supply crossings of the lines.
+foreach edge 2.5 3.5
+  if $edge = 2.5
+    set off = ( c2 c2b )
+    set on = ( c1 c1b )
+  end
+  if $edge = 3.5
+    set off = ( c1 c1b )
+    set on = ( c2 c2b )
+  end
+  let window = $edge*period - 10e-9
+  let lastoff = 0
+  let firston = 1
+  foreach s $off $on
+    let t = -1
+    meas tran t when v($s)=$&half cross=1 td=$&window
+    if t < 0
+      echo "error: chopper line $s did not toggle"
+      quit 1
+    end
+  end
+  foreach s $off
+    meas tran t when v($s)=$&half cross=1 td=$&window
+    if t > lastoff
+      let lastoff = t
+    end
+  end
+  foreach s $on
+    meas tran t when v($s)=$&half cross=1 td=$&window
+    if t < firston
+      let firston = t
+    end
+  end
+  let tp2 = 1
+  let tp1e = -1
+  meas tran tp2 when v(p2)=$&half fall=1 td=$&window
+  meas tran tp1e when v(p1e)=$&half rise=1 td=$&window
+  if tp2 > 0.5 | tp1e < 0
+    echo "error: a phase edge around the chopper toggle did not run"
+    quit 1
+  end
+  let gap = (firston - lastoff)*1e9
+  let after = (lastoff - tp2)*1e9
+  let ahead = (tp1e - firston)*1e9
+  echo "chop_nonoverlap_ns = $&gap"
+  echo "chop_after_p2_ns = $&after"
+  echo "chop_before_p1e_ns = $&ahead"
+end
+
+* POWER-DOWN
+* From half a period after PD rises, every phase must stay low and every complement high.
+let pdstart = 4.75*period
+let pdstop = 5.8*period
+let pdhigh = 0
+foreach s p1 p1e p2 p2e si ss fd fn clkq
+  meas tran vmax max v($s) from=$&pdstart to=$&pdstop
+  if vmax > pdhigh
+    let pdhigh = vmax
+  end
+end
+let pdlow = 10
+foreach s p1b p1eb p2b p2eb sib ssb fdb fnb
+  meas tran vmin min v($s) from=$&pdstart to=$&pdstop
+  if vmin < pdlow
+    let pdlow = vmin
+  end
+end
+meas tran ipd avg i(vdc) from=$&pdstart to=$&pdstop
+let pd_ua = ipd*1e6
+echo "pd_phase_max_v = $&pdhigh"
+echo "pd_complement_min_v = $&pdlow"
+echo "clkgen_pd_ua = $&pd_ua"
+
+* SUPPLY CURRENT OVER TWO CYCLES, CHOP HIGH
+let start = 1.5*period
+let stop = 3.5*period
 meas tran iclk avg i(vdc) from=$&start to=$&stop
 meas tran iquant avg i(vdq) from=$&start to=$&stop
 let clkgen_ua = iclk*1e6

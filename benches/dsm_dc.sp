@@ -27,7 +27,9 @@ RINN innsrc inn 1k
 set num_threads=1
 save v(dout) i(vdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.o1p) v(xdut.o1n)
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.o2p) v(xdut.o2n)
-tran 1n 89.5u
+* The 10 ns step limit lets ngspice stride where nothing moves; against_int2 at zero and
+* the same ones density and current as with 1 ns show that every decision is still resolved.
+tran 1n 89.5u 0 10n
 
 let tfirst = tbegin + 32*period
 let tlast = tbegin + 224*period

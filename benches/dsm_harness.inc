@@ -10,12 +10,15 @@ CREFN refn 0 1n
 VCM cmsrc 0 {vcm}
 RCM cmsrc cm 10
 CCM cm 0 1n
-IBIAS vdd ibias {ibias}
+.include $ROOT/benches/ibias_mirror.inc
+XIB ibias vdd ibias_mirror
 
 * CLOCK AND CONTROLS
 VCLK clksrc 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 RCLK clksrc clk 50
 RSHORT short 0 1k
+RCHOP chop 0 1k
+RPD pd 0 1k
 RT5 trim5 vdd 1k
 RT4 trim4 0 1k
 RT3 trim3 0 1k
@@ -24,5 +27,5 @@ RT1 trim1 0 1k
 RT0 trim0 0 1k
 
 * MODULATOR
-XDUT vdd 0 inp inn refp refn cm ibias clk short trim5 trim4 trim3 trim2 trim1 trim0 dout dsm
+XDUT vdd 0 inp inn refp refn cm ibias clk short chop pd trim5 trim4 trim3 trim2 trim1 trim0 dout dsm
 CDOUT dout 0 1p

@@ -26,7 +26,7 @@ RINN innsrc inn 1k
 .control
 set num_threads=1
 save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-tran 1n 127u
+tran 1n 127u 0 10n
 
 * ONES IN WINDOWS OF 64 CYCLES AFTER THE STEP
 * The loop counts as recovered from the first window of 64 cycles whose density lies within

@@ -1,7 +1,16 @@
-int1 loop gain of ota1 in its phase 1 and phase 2 networks, Tian probes
+int1 loop gain of ota1 in its phase 1 and phase 2 networks, both chopper states, Tian probes
 
 * SUPPLY
 VDD vdd 0 {vdd}
+.include $ROOT/benches/ibias_mirror.inc
+.include $ROOT/benches/ota1_wires.inc
+
+* CHOPPER PHASES
+* CHOP low holds C1 high. The run is repeated with C2 high, the choppers' other state.
+VC1 c1 0 {vdd}
+VC1B c1b 0 0
+VC2 c2 0 0
+VC2B c2b 0 {vdd}
 
 * PHASE 1 NETWORK (sampling, int1 output on int2's sampling caps)
 VCMA vcmas 0 {vcm}
@@ -14,21 +23,14 @@ VINA vinas 0 {vcm}
 RINPA vinas vinpa 50
 RINNA vinas vinna 50
 
-IBA vdd iba {ibias}
-XBA iba vbna vbnca vbpa vbpca vdd 0 bias
+XIBA iba vdd ibias_mirror
+RPDA pda 0 1k
+XBA iba pda vbna vbnca vbpa vbpca vdd 0 bias
 
 * P1 = VDD, P1B = 0, P2 = 0, P2B = VDD
-XOTAA gna gpa opa ona cmoa cmia vcma vdd 0 0 vdd vbna vbnca vbpa vbpca vdd 0 ota1
-* ota1 wires, as ota2 carries them inside
-CWOTAAOUTP opa 0 20f
-CWOTAAOUTN ona 0 20f
-CWOTAAFOLDP xotaa.foldp 0 10f
-CWOTAAFOLDN xotaa.foldn 0 10f
-CWOTAASINKP xotaa.sinkp 0 5f
-CWOTAASINKN xotaa.sinkn 0 5f
-CWOTAATAIL xotaa.tail 0 10f
-CWOTAACMO cmoa 0 10f
-CWOTAACMI cmia 0 5f
+XOTAA gna gpa opa ona cmoa cmia vcma vdd 0 0 vdd c1 c1b c2 c2b vbna vbnca vbpa vbpca vdd 0 ota1
+* ota1 wire estimates
+XWOTAA opa ona xotaa.foldp xotaa.foldn xotaa.sinkp xotaa.sinkn xotaa.tail cmoa cmia xotaa.gp xotaa.gn xotaa.casp xotaa.casn xotaa.kasp xotaa.kasn 0 ota1_wires
 
 * differential probe, antisymmetric, between summing node and gate
 VTPA gpa spa DC 0 AC 0
@@ -55,7 +57,7 @@ XMTCNA tna 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=2
 XCSPA tpa bpa sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCSNA tna bna sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * trim array as drawn, code 32, with the phase 1 levels on its controls
-XTRIMA vdd 0 0 0 0 0 vrpa vrna vdd 0 0 vdd tpa tna vdd 0 trimdac
+XTRIMA vdd 0 0 0 0 0 pda vrpa vrna vdd 0 0 vdd tpa tna vdd 0 trimdac
 CWTPA tpa 0 80f
 CWTNA tna 0 80f
 
@@ -111,21 +113,14 @@ VINB vinbs 0 {vcm}
 RINPB vinbs vinpb 50
 RINNB vinbs vinnb 50
 
-IBB vdd ibb {ibias}
-XBB ibb vbnb vbncb vbpb vbpcb vdd 0 bias
+XIBB ibb vdd ibias_mirror
+RPDB pdb 0 1k
+XBB ibb pdb vbnb vbncb vbpb vbpcb vdd 0 bias
 
 * P1 = 0, P1B = VDD, P2 = VDD, P2B = 0
-XOTAB gnb gpb opb onb cmob cmib vcmb 0 vdd vdd 0 vbnb vbncb vbpb vbpcb vdd 0 ota1
-* ota1 wires, as ota2 carries them inside
-CWOTABOUTP opb 0 20f
-CWOTABOUTN onb 0 20f
-CWOTABFOLDP xotab.foldp 0 10f
-CWOTABFOLDN xotab.foldn 0 10f
-CWOTABSINKP xotab.sinkp 0 5f
-CWOTABSINKN xotab.sinkn 0 5f
-CWOTABTAIL xotab.tail 0 10f
-CWOTABCMO cmob 0 10f
-CWOTABCMI cmib 0 5f
+XOTAB gnb gpb opb onb cmob cmib vcmb 0 vdd vdd 0 c1 c1b c2 c2b vbnb vbncb vbpb vbpcb vdd 0 ota1
+* ota1 wire estimates
+XWOTAB opb onb xotab.foldp xotab.foldn xotab.sinkp xotab.sinkn xotab.tail cmob cmib xotab.gp xotab.gn xotab.casp xotab.casn xotab.kasp xotab.kasn 0 ota1_wires
 
 VTPB gpb spb DC 0 AC 0
 ITPB 0 gpb DC 0 AC 0
@@ -149,7 +144,7 @@ XMTCNB tnb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 XCSPB tpb bpb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCSNB tnb bnb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * The trim units' bottom plates sit behind their switches on the divider taps, as in the circuit.
-XTRIMB vdd 0 0 0 0 0 vrpb vrnb 0 vdd vdd 0 tpb tnb vdd 0 trimdac
+XTRIMB vdd 0 0 0 0 0 pdb vrpb vrnb 0 vdd vdd 0 tpb tnb vdd 0 trimdac
 CWTPB tpb 0 80f
 CWTNB tnb 0 80f
 
@@ -180,121 +175,157 @@ LSHB lshb cmob 1e9
 
 .control
 set num_threads=1
-save vcmas vrpas opa ona spa sna gpa gna cmoa cmia opb onb spb snb gpb gnb cmob cmib vtpa#branch vtna#branch vtca#branch vtpb#branch vtnb#branch vtcb#branch
+save vdd c1 vcmas vrpas opa ona spa sna gpa gna cmoa cmia opb onb spb snb gpb gnb cmob cmib vtpa#branch vtna#branch vtca#branch vtpb#branch vtnb#branch vtcb#branch
 
-* DC CHECK
-op
-let vcm0 = v(vcmas)
-let vcmi0 = v(vrpas)
-let cmerr = max(abs((v(opa)+v(ona))/2 - vcm0), abs((v(opb)+v(onb))/2 - vcm0))
-let sumerr = max(max(abs(v(spa) - vcmi0), abs(v(sna) - vcmi0)), max(abs(v(spb) - vcmi0), abs(v(snb) - vcmi0)))
-let cma = (v(opa)+v(ona))/2
-let cmb = (v(opb)+v(onb))/2
-echo "dc: output cm $&cma V (phase 1), $&cmb V (phase 2), worst summing node error $&sumerr V"
-if cmerr > 0.02
-  echo "error: output common mode off 0.9 V by $&cmerr V"
-  quit 1
+* State 1 is CHOP low (C1 high), state 2 the other (C2 high).
+foreach state 1 2
+  if $state = 2
+    alter @vc1[dc] = 0
+    alter @vc1b[dc] = $supply
+    alter @vc2[dc] = $supply
+    alter @vc2b[dc] = 0
+  end
+
+  * DC CHECK
+  op
+  if $state = 1
+    let supplyvec = v(vdd)
+    set supply = "$&supplyvec"
+  end
+  let vcm0 = v(vcmas)
+  let vcmi0 = v(vrpas)
+  let cmerr = max(abs((v(opa)+v(ona))/2 - vcm0), abs((v(opb)+v(onb))/2 - vcm0))
+  let sumerr = max(max(abs(v(spa) - vcmi0), abs(v(sna) - vcmi0)), max(abs(v(spb) - vcmi0), abs(v(snb) - vcmi0)))
+  let cma = (v(opa)+v(ona))/2
+  let cmb = (v(opb)+v(onb))/2
+  let c1level = v(c1)
+  echo "dc, chopper state $state, C1 at $&c1level V: output cm $&cma V (phase 1), $&cmb V (phase 2), worst summing node error $&sumerr V"
+  if cmerr > 0.02
+    echo "error: output common mode off 0.9 V by $&cmerr V"
+    quit 1
+  end
+  if sumerr > 0.02
+    echo "error: summing node off 1.2 V by $&sumerr V"
+    quit 1
+  end
+
+  * TIAN RUNS
+  * Voltage then current injection, differential probes first, then the CM probes.
+  alter @vtpa[acmag] = 1
+  alter @vtna[acmag] = 1
+  alter @vtpb[acmag] = 1
+  alter @vtnb[acmag] = 1
+  ac dec 40 1e3 2e9
+  let tva = -(v(spa)-v(sna))/(v(gpa)-v(gna))
+  let tvb = -(v(spb)-v(snb))/(v(gpb)-v(gnb))
+  alter @vtpa[acmag] = 0
+  alter @vtna[acmag] = 0
+  alter @vtpb[acmag] = 0
+  alter @vtnb[acmag] = 0
+
+  alter @itpa[acmag] = 1
+  alter @itna[acmag] = 1
+  alter @itpb[acmag] = 1
+  alter @itnb[acmag] = 1
+  ac dec 40 1e3 2e9
+  let ia = i(vtpa) - i(vtna)
+  let ib = i(vtpb) - i(vtnb)
+  let tia = ia/(2 - ia)
+  let tib = ib/(2 - ib)
+  alter @itpa[acmag] = 0
+  alter @itna[acmag] = 0
+  alter @itpb[acmag] = 0
+  alter @itnb[acmag] = 0
+
+  alter @vtca[acmag] = 1
+  alter @vtcb[acmag] = 1
+  ac dec 40 1e3 2e9
+  let tvca = -v(cmoa)/v(cmia)
+  let tvcb = -v(cmob)/v(cmib)
+  alter @vtca[acmag] = 0
+  alter @vtcb[acmag] = 0
+
+  alter @itca[acmag] = 1
+  alter @itcb[acmag] = 1
+  ac dec 40 1e3 2e9
+  let ica = i(vtca)
+  let icb = i(vtcb)
+  let tica = ica/(1 - ica)
+  let ticb = icb/(1 - icb)
+  alter @itca[acmag] = 0
+  alter @itcb[acmag] = 0
+
+  * LOOP GAINS AND MARGINS
+  * ngspice names the first state's runs ac1 to ac4 and the second's ac5 to ac8, after op1 and op4.
+  if $state = 1
+    let ta = (ac1.tva*ac2.tia - 1)/(ac1.tva + ac2.tia + 2)
+    let tb = (ac1.tvb*ac2.tib - 1)/(ac1.tvb + ac2.tib + 2)
+    let tca = (ac3.tvca*tica - 1)/(ac3.tvca + tica + 2)
+    let tcb = (ac3.tvcb*ticb - 1)/(ac3.tvcb + ticb + 2)
+  else
+    let ta = (ac5.tva*ac6.tia - 1)/(ac5.tva + ac6.tia + 2)
+    let tb = (ac5.tvb*ac6.tib - 1)/(ac5.tvb + ac6.tib + 2)
+    let tca = (ac7.tvca*tica - 1)/(ac7.tvca + tica + 2)
+    let tcb = (ac7.tvcb*ticb - 1)/(ac7.tvcb + ticb + 2)
+  end
+  let maga = db(ta)
+  let magb = db(tb)
+  let magca = db(tca)
+  let magcb = db(tcb)
+  let pha = 180/pi*cph(ta)
+  let phb = 180/pi*cph(tb)
+  let phca = 180/pi*cph(tca)
+  let phcb = 180/pi*cph(tcb)
+
+  * A loop that inverts reads as a margin above 180 degrees, so its sign is checked at 1 kHz.
+  * An inverted loop is positive feedback and cannot be stable, so its margin is printed
+  * 360 degrees down, where it reads negative.
+  let inva = abs(pha[0]) gt 90
+  let invb = abs(phb[0]) gt 90
+  let invca = abs(phca[0]) gt 90
+  let invcb = abs(phcb[0]) gt 90
+
+  let fca = 0
+  let fcb = 0
+  let fcca = 0
+  let fccb = 0
+  let pa = 1e9
+  let pb = 1e9
+  let pca = 1e9
+  let pcb = 1e9
+  meas ac fca when maga=0 fall=1
+  meas ac fcb when magb=0 fall=1
+  meas ac fcca when magca=0 fall=1
+  meas ac fccb when magcb=0 fall=1
+  meas ac pa find pha at=fca
+  meas ac pb find phb at=fcb
+  meas ac pca find phca at=fcca
+  meas ac pcb find phcb at=fccb
+  if fca = 0 | fcb = 0 | fcca = 0 | fccb = 0
+    echo "error: a loop gain never crosses 0 dB"
+    quit 1
+  end
+  if pa > 1e8 | pb > 1e8 | pca > 1e8 | pcb > 1e8
+    echo "error: a phase measure failed"
+    quit 1
+  end
+  let pma = 180 + pa - 360*inva
+  let pmb = 180 + pb - 360*invb
+  let cpma = 180 + pca - 360*invca
+  let cpmb = 180 + pcb - 360*invcb
+  if inva | invb | invca | invcb
+    echo "chopper state $state: a loop gain is inverted at 1 kHz, so that loop is positive feedback"
+  end
+  let fa = fca/1e6
+  let fb = fcb/1e6
+  let fca6 = fcca/1e6
+  let fcb6 = fccb/1e6
+  echo "chopper state $state, phase 1: crossover $&fa MHz, common mode $&fca6 MHz"
+  echo "chopper state $state, phase 2: crossover $&fb MHz, common mode $&fcb6 MHz"
+  echo "pm_deg = $&pma"
+  echo "pm_deg = $&pmb"
+  echo "cm_pm_deg = $&cpma"
+  echo "cm_pm_deg = $&cpmb"
 end
-if sumerr > 0.02
-  echo "error: summing node off 1.2 V by $&sumerr V"
-  quit 1
-end
-
-* TIAN RUNS
-* Voltage then current injection, differential probes first, then the CM probes.
-alter @vtpa[acmag] = 1
-alter @vtna[acmag] = 1
-alter @vtpb[acmag] = 1
-alter @vtnb[acmag] = 1
-ac dec 40 1e3 2e9
-let tva = -(v(spa)-v(sna))/(v(gpa)-v(gna))
-let tvb = -(v(spb)-v(snb))/(v(gpb)-v(gnb))
-alter @vtpa[acmag] = 0
-alter @vtna[acmag] = 0
-alter @vtpb[acmag] = 0
-alter @vtnb[acmag] = 0
-
-alter @itpa[acmag] = 1
-alter @itna[acmag] = 1
-alter @itpb[acmag] = 1
-alter @itnb[acmag] = 1
-ac dec 40 1e3 2e9
-let ia = i(vtpa) - i(vtna)
-let ib = i(vtpb) - i(vtnb)
-let tia = ia/(2 - ia)
-let tib = ib/(2 - ib)
-alter @itpa[acmag] = 0
-alter @itna[acmag] = 0
-alter @itpb[acmag] = 0
-alter @itnb[acmag] = 0
-
-alter @vtca[acmag] = 1
-alter @vtcb[acmag] = 1
-ac dec 40 1e3 2e9
-let tvca = -v(cmoa)/v(cmia)
-let tvcb = -v(cmob)/v(cmib)
-alter @vtca[acmag] = 0
-alter @vtcb[acmag] = 0
-
-alter @itca[acmag] = 1
-alter @itcb[acmag] = 1
-ac dec 40 1e3 2e9
-let ica = i(vtca)
-let icb = i(vtcb)
-let tica = ica/(1 - ica)
-let ticb = icb/(1 - icb)
-
-* LOOP GAINS AND MARGINS
-let ta = (ac1.tva*ac2.tia - 1)/(ac1.tva + ac2.tia + 2)
-let tb = (ac1.tvb*ac2.tib - 1)/(ac1.tvb + ac2.tib + 2)
-let tca = (ac3.tvca*tica - 1)/(ac3.tvca + tica + 2)
-let tcb = (ac3.tvcb*ticb - 1)/(ac3.tvcb + ticb + 2)
-let maga = db(ta)
-let magb = db(tb)
-let magca = db(tca)
-let magcb = db(tcb)
-let pha = 180/pi*cph(ta)
-let phb = 180/pi*cph(tb)
-let phca = 180/pi*cph(tca)
-let phcb = 180/pi*cph(tcb)
-
-let fca = 0
-let fcb = 0
-let fcca = 0
-let fccb = 0
-let pa = 1e9
-let pb = 1e9
-let pca = 1e9
-let pcb = 1e9
-meas ac fca when maga=0 fall=1
-meas ac fcb when magb=0 fall=1
-meas ac fcca when magca=0 fall=1
-meas ac fccb when magcb=0 fall=1
-meas ac pa find pha at=fca
-meas ac pb find phb at=fcb
-meas ac pca find phca at=fcca
-meas ac pcb find phcb at=fccb
-if fca = 0 | fcb = 0 | fcca = 0 | fccb = 0
-  echo "error: a loop gain never crosses 0 dB"
-  quit 1
-end
-if pa > 1e8 | pb > 1e8 | pca > 1e8 | pcb > 1e8
-  echo "error: a phase measure failed"
-  quit 1
-end
-let pma = 180 + pa
-let pmb = 180 + pb
-let cpma = 180 + pca
-let cpmb = 180 + pcb
-let fa = fca/1e6
-let fb = fcb/1e6
-let fca6 = fcca/1e6
-let fcb6 = fccb/1e6
-echo "phase 1: crossover $&fa MHz, common mode $&fca6 MHz"
-echo "phase 2: crossover $&fb MHz, common mode $&fcb6 MHz"
-echo "pm_deg = $&pma"
-echo "pm_deg = $&pmb"
-echo "cm_pm_deg = $&cpma"
-echo "cm_pm_deg = $&cpmb"
 .endc
 .end

@@ -2,6 +2,8 @@ Input-referred offset of the first integrator for one mismatch sample, ota1 held
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
+.include $ROOT/benches/ibias_mirror.inc
+.include $ROOT/benches/ota1_wires.inc
 VCM cms 0 {vcm}
 RCM cms cm 10
 VRP rps 0 {vrefp}
@@ -10,20 +12,13 @@ VRN rns 0 {vrefn}
 RRN rns rn 10
 
 * OTA1 IN ITS INTEGRATING PHASE
-* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0. Bias and ota1 both carry this sample's mismatch.
-IB vdd ib {ibias}
-XB ib vbn vbnc vbp vbpc vdd 0 bias
-XOTA sumn sump outp outn cmo cmo cm 0 vdd vdd 0 vbn vbnc vbp vbpc vdd 0 ota1
-* ota1 wires, as ota2 carries them inside
-CWOTAOUTP outp 0 20f
-CWOTAOUTN outn 0 20f
-CWOTAFOLDP xota.foldp 0 10f
-CWOTAFOLDN xota.foldn 0 10f
-CWOTASINKP xota.sinkp 0 5f
-CWOTASINKN xota.sinkn 0 5f
-CWOTATAIL xota.tail 0 10f
-CWOTACMO cmo 0 10f
-CWOTACMI cmo 0 5f
+* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0, choppers static with C1 high (CHOP low). Bias and ota1 both carry this sample's mismatch.
+XIB ib vdd ibias_mirror
+RPD pd 0 1k
+XB ib pd vbn vbnc vbp vbpc vdd 0 bias
+XOTA sumn sump outp outn cmo cmo cm 0 vdd vdd 0 vdd 0 0 vdd vbn vbnc vbp vbpc vdd 0 ota1
+* ota1 wire estimates
+XWOTA outp outn xota.foldp xota.foldn xota.sinkp xota.sinkn xota.tail cmo cmo xota.gp xota.gn xota.casp xota.casn xota.kasp xota.kasn 0 ota1_wires
 XCIP sump outp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
 XCIN sumn outn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
 
@@ -46,7 +41,7 @@ LSH lsh cmo 1e9
 * top-plate switches off and int1's wire estimate, read by AC at this corner.
 VTOP top 0 dc {vrefp} ac 1
 XCS top rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; Cs1
-XTRIM vdd 0 0 0 0 0 rp rn vdd 0 0 vdd top trn vdd 0 trimdac
+XTRIM vdd 0 0 0 0 0 pd rp rn vdd 0 0 vdd top trn vdd 0 trimdac
 VTRN trn 0 {vrefp}
 XMTC top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTCP
 XMTS top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTSP
@@ -63,7 +58,9 @@ op
 let cm0 = v(cm)
 let cmout = (v(outp) + v(outn))/2
 let cmerr = abs(cmout - cm0)
-if cmerr gt 0.02
+* Mismatch moves the output common mode of a true operating point by up to 22 mV (ff_hot), while
+* a false point sits near a rail, so this guard stops at 50 mV.
+if cmerr gt 0.05
   echo "error: output common mode off VCM by $&cmerr V"
   quit 1
 end

@@ -5,6 +5,7 @@ First integrator's largest positive step with int2 as load, for the model's slew
 .include $ROOT/circuits/bootsw.spice
 .include $ROOT/circuits/ota2.spice
 .include $ROOT/circuits/int2.spice
+.include $ROOT/benches/ibias_mirror.inc
 
 .param tclk = 390.625n
 .param tstart = 2u
@@ -33,6 +34,8 @@ VDB ddb ddbh pwl(0 0 {tstart + (nhold + 5.75)*tclk} 0 {tstart + (nhold + 5.75)*t
 RDB ddb db 1k
 VSH sh 0 pwl(0 {vdd} {tstart + (nhold + 5.75)*tclk} {vdd} {tstart + (nhold + 5.75)*tclk + 1n} 0)
 RSH sh short 1k
+RCHOP chop 0 1k
+RPD pd 0 1k
 VIP ip 0 {vcm + vstep/2}
 RIP ip vip 1k
 VIN in 0 {vcm - vstep/2}
@@ -50,14 +53,15 @@ RCM cmsrc cm 10
 CCM cm 0 1n
 
 * INTEGRATORS
-IBIAS vdd ibias {ibias}
-XBIAS ibias vbn vbnc vbp vbpc vdd 0 bias
-XCLK clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
+XIB ibias vdd ibias_mirror
+XBIAS ibias pd vbn vbnc vbp vbpc vdd 0 bias
+XCLK clk d db short chop pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb
++ c1 c1b c2 c2b vdd 0 clkgen
 XINT1 vip vin o1p o1n trp trn refp refn cm
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb si sib ss ssb fd fdb fn fnb
++ p1 p1b p1e p1eb p2 p2b p2e p2eb si sib ss ssb fd fdb fn fnb c1 c1b c2 c2b
 + vbn vbnc vbp vbpc vdd 0 int1
 * Code 63 switches the whole trim array, its largest load on the summing nodes.
-XTRIM vdd vdd vdd vdd vdd vdd refp refn p1 p1b p2 p2b trp trn vdd 0 trimdac
+XTRIM vdd vdd vdd vdd vdd vdd pd refp refn p1 p1b p2 p2b trp trn vdd 0 trimdac
 XINT2 o1p o1n o2p o2n refp refn cm
 + p1 p1b p1e p1eb p2 p2b p2e p2eb fd fdb fn fnb
 + vbn vbnc vbp vbpc vdd 0 int2

@@ -2,6 +2,7 @@ int2 loop gain of ota2 in its phase 1 and phase 2 networks, Tian probes
 
 * SUPPLY
 VDD vdd 0 {vdd}
+.include $ROOT/benches/ibias_mirror.inc
 
 * PHASE 1 NETWORK (int2 holds, Cs2a and Cs2b sample int1)
 VCMA vcmas 0 {vcm}
@@ -15,8 +16,9 @@ VINA vinas 0 {vcm}
 RINPA vinas vinpa 50
 RINNA vinas vinna 50
 
-IBA vdd iba {ibias}
-XBA iba vbna vbnca vbpa vbpca vdd 0 bias
+XIBA iba vdd ibias_mirror
+RPDA pda 0 1k
+XBA iba pda vbna vbnca vbpa vbpca vdd 0 bias
 
 * P1 = VDD, P1B = 0, P2 = 0, P2B = VDD
 XOTAA gna gpa opa ona cmoa cmia vcma vdd 0 0 vdd vbna vbnca vbpa vbpca vdd 0 ota2
@@ -91,8 +93,9 @@ VINB vinbs 0 {vcm}
 RINPB vinbs vinpb 50
 RINNB vinbs vinnb 50
 
-IBB vdd ibb {ibias}
-XBB ibb vbnb vbncb vbpb vbpcb vdd 0 bias
+XIBB ibb vdd ibias_mirror
+RPDB pdb 0 1k
+XBB ibb pdb vbnb vbncb vbpb vbpcb vdd 0 bias
 
 * P1 = 0, P1B = VDD, P2 = VDD, P2B = 0
 XOTAB gnb gpb opb onb cmob cmib vcmb 0 vdd vdd 0 vbnb vbncb vbpb vbpcb vdd 0 ota2

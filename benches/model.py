@@ -112,10 +112,26 @@ def step_figures(folder, tclk=390.625e-9):
     first = wave[0]
 
     # Three equally spaced points of the linear tail, from 8% of the step left to 1%, where
-    # the run's own tolerance is still far below the distance left.
-    left = numpy.abs(wave - final) / abs(final - first)
-    t_high = grid[numpy.flatnonzero(left > 0.08)[-1]]
-    t_low = grid[numpy.flatnonzero(left > 0.01)[-1]]
+    # the run's own tolerance is still far below the distance left. A step that overshoots is
+    # fitted after its last extremum, over the same factor of 8.
+    error = wave - final
+    left = numpy.abs(error) / abs(final - first)
+    crossings = numpy.flatnonzero(numpy.sign(error[1:]) != numpy.sign(error[:-1]))
+    # Crossings within the run's own tolerance of the final value are noise, not overshoot.
+    crossings = crossings[crossings < numpy.flatnonzero(left > 0.002)[-1]]
+    tail = 0
+    if len(crossings):
+        tail = crossings[-1] + 1 + int(numpy.argmax(left[crossings[-1] + 1:]))
+    high = min(0.08, 0.9 * left[tail])
+    low = high / 8
+    after = numpy.arange(len(left)) > tail
+    below_high = numpy.flatnonzero(after & (left <= high))
+    below_low = numpy.flatnonzero(after & (left <= low))
+    if not len(below_high) or not len(below_low):
+        raise blocks.BenchError("the step's tail does not fall from %.3g%% to %.3g%% of the step"
+                                % (100 * high, 100 * low))
+    t_high = grid[below_high[0]]
+    t_low = grid[below_low[0]]
     spacing = (t_low - t_high) / 2
     va, vb, vc = numpy.interp([t_high, t_high + spacing, t_low], grid, wave)
     ratio = (vc - vb) / (vb - va)
@@ -163,6 +179,23 @@ def run_model(binary, plusargs, folder, timeout=600):
     return figures
 
 
+def spectrum_figures(bits):
+    spectrum = subprocess.run([sys.executable, os.path.join(ROOT, "measure/spectrum.py"), bits,
+                               "--fs", str(FS), "--band", str(BAND),
+                               "--length", str(SINE_CYCLES)],
+                              capture_output=True, text=True, timeout=300)
+    if spectrum.returncode != 0:
+        raise blocks.BenchError("spectrum: " + spectrum.stderr.strip())
+    measured = {}
+    for line in spectrum.stdout.split("\n"):
+        match = blocks.FIGURE.match(line)
+        if match:
+            measured[match.group(1)] = float(match.group(2))
+    if "sndr_db" not in measured:
+        raise blocks.BenchError("spectrum printed no sndr_db")
+    return measured
+
+
 def main():
     env = blocks.environment()
     folder = env["SIGNOFF_DIR"]
@@ -202,22 +235,14 @@ def main():
 
     # MODEL RUNS
     binary = compile_model(folder, [os.path.join(ROOT, "model/tb_model.sv")])
-    bits = os.path.join(folder, "sine.txt")
-    sine = run_model(binary, dict(parameters, amplitude=0.5 * VREF, frequency=1e3,
-                                  cycles=SINE_CYCLES, skip=SINE_SKIP, bits=bits), folder)
-    spectrum = subprocess.run([sys.executable, os.path.join(ROOT, "measure/spectrum.py"), bits,
-                               "--fs", str(FS), "--band", str(BAND),
-                               "--length", str(SINE_CYCLES)],
-                              capture_output=True, text=True, timeout=300)
-    if spectrum.returncode != 0:
-        raise blocks.BenchError("spectrum: " + spectrum.stderr.strip())
+    sine = {}
     measured = {}
-    for line in spectrum.stdout.split("\n"):
-        match = blocks.FIGURE.match(line)
-        if match:
-            measured[match.group(1)] = float(match.group(2))
-    if "sndr_db" not in measured:
-        raise blocks.BenchError("spectrum printed no sndr_db")
+    for mode, chop in (("plain", 0), ("chop", 1)):
+        bits = os.path.join(folder, "sine.txt" if mode == "plain" else "sine_chop.txt")
+        sine[mode] = run_model(binary, dict(parameters, amplitude=0.5 * VREF, frequency=1e3,
+                                            cycles=SINE_CYCLES, skip=SINE_SKIP, bits=bits,
+                                            chop=chop), folder)
+        measured[mode] = spectrum_figures(bits)
     dc = run_model(binary, dict(parameters, dc=0.3, cycles=224, first=33, last=224), folder)
 
     # FIGURES
@@ -236,11 +261,14 @@ def main():
     print("flicker_uv = %.3f" % flicker)
     print("ktc_uv = %.3f" % ktc_uv)
     print("trim_lsb_mv = %.4f" % lsb)
-    print("sndr_db = %.2f" % measured["sndr_db"])
-    print("goal_margin_db = %.2f" % (measured["sndr_db"] - GOAL_DB))
-    print("amplitude = %.5f" % measured["amplitude"])
-    print("int1_peak_v = %.4f" % sine["int1_peak_v"])
-    print("int2_peak_v = %.4f" % sine["int2_peak_v"])
+    print("sndr_db = %.2f" % measured["plain"]["sndr_db"])
+    print("goal_margin_db = %.2f" % (measured["plain"]["sndr_db"] - GOAL_DB))
+    print("amplitude = %.5f" % measured["plain"]["amplitude"])
+    print("int1_peak_v = %.4f" % sine["plain"]["int1_peak_v"])
+    print("int2_peak_v = %.4f" % sine["plain"]["int2_peak_v"])
+    # Chop mode: ota1's offset and flicker leave at fs/2.
+    print("sndr_chop_db = %.2f" % measured["chop"]["sndr_db"])
+    print("goal_margin_chop_db = %.2f" % (measured["chop"]["sndr_db"] - GOAL_DB))
     print("ones_dc = %.6f" % dc["ones_dc"])
 
 

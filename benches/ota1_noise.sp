@@ -2,6 +2,8 @@ ota1 noise in int1's integrating phase, referred to the modulator input
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
+.include $ROOT/benches/ibias_mirror.inc
+.include $ROOT/benches/ota1_wires.inc
 VCMS vcms 0 {vcm}
 RCM vcms vcm 10
 VRPS vrps 0 {vrefp}
@@ -12,23 +14,16 @@ VINS vins 0 {vcm}
 RINP vins vinp 50
 RINN vins vinn 50
 
-IB vdd ib {ibias}
-XB ib vbn vbnc vbp vbpc vdd 0 bias
+XIB ib vdd ibias_mirror
+RPD pd 0 1k
+XB ib pd vbn vbnc vbp vbpc vdd 0 bias
 
 * AMPLIFIER
-* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0. ngspice's .noise needs an input source, so VNP sits in
+* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0, choppers static with C1 high (CHOP low). ngspice's .noise needs an input source, so VNP sits in
 * series with one gate; the figures are read on the summing nodes themselves.
-XOTA gn gp outp outn cm cm vcm 0 vdd vdd 0 vbn vbnc vbp vbpc vdd 0 ota1
-* ota1 wires, as ota2 carries them inside
-CWOTAOUTP outp 0 20f
-CWOTAOUTN outn 0 20f
-CWOTAFOLDP xota.foldp 0 10f
-CWOTAFOLDN xota.foldn 0 10f
-CWOTASINKP xota.sinkp 0 5f
-CWOTASINKN xota.sinkn 0 5f
-CWOTATAIL xota.tail 0 10f
-CWOTACMO cm 0 10f
-CWOTACMI cm 0 5f
+XOTA gn gp outp outn cm cm vcm 0 vdd vdd 0 vdd 0 0 vdd vbn vbnc vbp vbpc vdd 0 ota1
+* ota1 wire estimates
+XWOTA outp outn xota.foldp xota.foldn xota.sinkp xota.sinkn xota.tail cm cm xota.gp xota.gn xota.casp xota.casn xota.kasp xota.kasn 0 ota1_wires
 VNP gp sump DC 0 AC 1
 VNN gn sumn DC 0
 
@@ -57,7 +52,7 @@ CWTN trn 0 80f
 
 * TRIM ARRAY
 * Code 32, the zero code, with the phase 2 levels on its controls.
-XTRIM vdd 0 0 0 0 0 vrp vrn 0 vdd vdd 0 trp trn vdd 0 trimdac
+XTRIM vdd 0 0 0 0 0 pd vrp vrn 0 vdd vdd 0 trp trn vdd 0 trimdac
 
 * BOTTOM PLATES ON THE REFERENCES
 * D = 1: the P plate on VREFP, the N plate on VREFN. The input switches are open (2 fF each).
@@ -98,11 +93,14 @@ op
 let cmerr = abs((v(outp)+v(outn))/2 - v(vcms))
 let sumerr = max(abs(v(sump) - v(vrps)), abs(v(sumn) - v(vrps)))
 echo "dc: output cm error $&cmerr V, worst summing node error $&sumerr V"
-if cmerr > 0.02
+* Mismatch moves the output common mode of a true operating point by up to 22 mV (ff_hot, in the
+* trim bench's samples), and the held summing nodes with it, while a false point sits near a
+* rail, so both guards stop at 50 mV.
+if cmerr > 0.05
   echo "error: output common mode off 0.9 V by $&cmerr V"
   quit 1
 end
-if sumerr > 0.02
+if sumerr > 0.05
   echo "error: summing node off 1.2 V by $&sumerr V"
   quit 1
 end

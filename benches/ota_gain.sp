@@ -1,17 +1,19 @@
 DC gain of ota1 and ota2 in the integrating phase, loops held at DC by bench inductors
 
+.include $ROOT/benches/ibias_mirror.inc
+
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
 VCMS cms 0 {vcm}
 RCM cms cm 10
-IB vdd ib {ibias}
-XB ib vbn vbnc vbp vbpc vdd 0 bias
+XIB ib vdd ibias_mirror
+XB ib 0 vbn vbnc vbp vbpc vdd 0 bias
 
 * OTA1
-* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0. The inductors close each loop at DC only, as in the
+* P1 = 0, P1B = VDD, P2 = VDD, P2B = 0, choppers straight through (C1 = VDD). The inductors close each loop at DC only, as in the
 * offset bench, so the summing nodes sit at VCMI and CMO at its operating point. The 1 F
 * capacitors carry the AC drive onto the inputs, where the inductors are open.
-XO1 s1n s1p o1p o1n c1 c1 cm 0 vdd vdd 0 vbn vbnc vbp vbpc vdd 0 ota1
+XO1 s1n s1p o1p o1n c1 c1 cm 0 vdd vdd 0 vdd 0 0 vdd vbn vbnc vbp vbpc vdd 0 ota1
 CW1P o1p 0 1p
 CW1N o1n 0 1p
 LF1P o1p l1p 1e9

@@ -10,6 +10,8 @@ Vdq vdd vddq 0
 Vclk clks 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clks clk 500
 Vshort short 0 0
+Rchop chop 0 1k
+Rpd pd 0 1k
 
 * INT2 OUTPUT
 * Cycle 0 sets D low, cycle 1 decides +1 mV, cycle 2 sets D high, cycle 3 decides -1 mV.
@@ -26,7 +28,7 @@ Chn inn 0 2p
 
 * DEVICES UNDER TEST
 Xq inp inn clkq d db vddq 0 quant
-Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
+Xc clk d db short chop pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb c1 c1b c2 c2b vdd 0 clkgen
 
 * LOADS
 Cp1e p1e 0 0.3p

@@ -10,6 +10,8 @@ Vdd vdd 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} {tedge} 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clks clk 500
 Vshort short 0 0
+Rchop chop 0 1k
+Rpd pd 0 1k
 
 * INT2 OUTPUT
 Vp outp 0 {vcm+vdiff/2}
@@ -21,7 +23,7 @@ Chn inn 0 2p
 
 * DEVICES UNDER TEST
 Xq inp inn clkq d db vdd 0 quant
-Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
+Xc clk d db short chop pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb c1 c1b c2 c2b vdd 0 clkgen
 
 * LOADS
 Cp1e p1e 0 0.3p

@@ -42,7 +42,9 @@ XMtgn btg vdd lev 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMtgp btg 0 lev vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; comparison only
 
 * BOOTSTRAPPED SWITCH
-* Clocked like SI, with 2 pF on its output, and read late in the on phase.
+* Clocked like SI, with 2 pF on its output, and read late in the on phase. The wire loads are the
+* largest that the extracted int1 puts on one bootstrapped switch (XSHORT), because they take the most
+* from the boost.
 Vlevb inb 0 0.9
 Vdboot inb outb {dv}
 Vck ckd 0 pulse(0 {vdd} 195.3n 1n 1n 189n 390.625n)
@@ -50,9 +52,9 @@ Vckb ckbd 0 pulse({vdd} 0 195.3n 1n 1n 189n 390.625n)
 Rck ckd ck 100
 Rckb ckbd ckb 100
 Xboot inb outb ck ckb vdd 0 bootsw
-CWP xboot.cp 0 3f
-CWN xboot.cn 0 12f
-CWG xboot.g 0 2f
+CWP xboot.cp 0 42f
+CWN xboot.cn 0 40f
+CWG xboot.g 0 28f
 Cboot outb 0 2p
 
 .control

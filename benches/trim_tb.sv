@@ -18,7 +18,8 @@ module trim_tb;
   integer     trial;
 
   dsm_model loop (.clk(clk), .vin(0.0), .short(short), .trim(trim), .dout(dout));
-  cal search (.clk(clk), .rst_n(rst_n), .dout(dout), .trim(trim), .short(short), .done(done));
+  cal search (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(1'b0), .trim(trim), .short(short),
+             .done(done));
 
   initial begin
     repeat (4) begin

@@ -26,7 +26,10 @@ Vdb dbs 0 {vdd}
 Rdb dbs db 1k
 Vshort shorts 0 {vdd}
 Rshort shorts short 1k
-Xc clk d db short p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb vdd 0 clkgen
+Rchop chop 0 1k
+Rpd pd 0 1k
+Xc clk d db short chop pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkq si sib ss ssb fd fdb fn fnb
++ c1 c1b c2 c2b vdd 0 clkgen
 
 * PHASE LOADS
 * The rest of the modulator, at the loads the clkgen drivers are sized for.
@@ -72,7 +75,7 @@ Rt4 t4s trim4 1k
 Rt5 t5s trim5 1k
 
 * DEVICE UNDER TEST
-Xt trim5 trim4 trim3 trim2 trim1 trim0 vrefp vrefn p1 p1b p2 p2b trp trn vdd 0 trimdac
+Xt trim5 trim4 trim3 trim2 trim1 trim0 pd vrefp vrefn p1 p1b p2 p2b trp trn vdd 0 trimdac
 
 * TOP PLATES
 * int1's own top-plate switches, Cs1 and wire estimate. The summing nodes are bench sources at

@@ -1,5 +1,5 @@
 .subckt int1 VINP VINN OUTP OUTN TRP TRN VREFP VREFN VCM
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB FD FDB FN FNB
++ P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB FD FDB FN FNB C1 C1B C2 C2B
 + VBN VBNC VBP VBPC VDD VSS
 
 * INPUT SAMPLING
@@ -20,9 +20,9 @@ XCSP TRP BP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; 2 pF, a1 = b
 XCSN TRN BN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; 2 pF
 
 * TOP PLATES
-* Top plates leave VCMI on the early phase, so the sample is taken on the bottom plates' edge.
-XMTCP TRP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VCMI, 0.9 kohm at ss_cold
-XMTCN TRN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VCMI
+* Top plates leave VREFP on the early phase, so the sample is taken on the bottom plates' edge.
+XMTCP TRP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VREFP, 0.9 kohm at ss_cold
+XMTCN TRN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to VREFP
 XMTSP TRP P2EB SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to the summing node, 1.4 ns with Cs1
 XMTSN TRN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; to the summing node
 
@@ -32,6 +32,6 @@ XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
 XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
 
 * AMPLIFIER
-XOTA SUMN SUMP OUTP OUTN CMFB CMFB VCM P1 P1B P2 P2B VBN VBNC VBP VBPC VDD VSS ota1
+XOTA SUMN SUMP OUTP OUTN CMFB CMFB VCM P1 P1B P2 P2B C1 C1B C2 C2B VBN VBNC VBP VBPC VDD VSS ota1
 
 .ends int1

@@ -28,8 +28,8 @@ XCBP TOPP BBP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF, b2 = 0.125
 XCBN TOPN BBN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF
 
 * TOP PLATES
-XMTCP TOPP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI, 3.2 kohm at ss_cold, 1.6 ns
-XMTCN TOPN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VCMI
+XMTCP TOPP P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VREFP, 3.2 kohm at ss_cold, 1.6 ns
+XMTCN TOPN P1EB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to VREFP
 XMTSP TOPP P2EB SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node
 XMTSN TOPN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; to the summing node
 

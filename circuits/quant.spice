@@ -8,7 +8,7 @@ XMinn dp INN tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 ad=2.32 as=2.32 pd=16.58
 * The first latch is low threshold, so MN and MP start to fall once DN and DP are a low
 * threshold below VDD. This shortens the hold at a small cost in offset.
 XMccp mn mp dn VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; first latch, light load on DN
-XMccn mp mn dp VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; first latch, light load on DN
+XMccn mp mn dp VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; first latch, light load on DP
 
 * PRECHARGE
 XMpdn dn CLKQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets in a few ns

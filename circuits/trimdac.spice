@@ -1,12 +1,14 @@
 * Typed out by scripts/trimdac.py
-.subckt trimdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREFP VREFN P1 P1B P2 P2B TRP TRN VDD VSS
+.subckt trimdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VREFP VREFN P1 P1B P2 P2B TRP TRN VDD VSS
 * P1B and P2B are not used.
 
 * DIVIDER
 * Eleven equal segments from VREFP to VREFN put 54.5 mV between the taps, so the
 * differential step is 109 mV and one unit of 9.25 fF moves 1.0 fC, 0.5 mV on 2 pF.
 * The ratio sets the step, so it tracks the reference at every corner.
-XR1 VREFP VTH VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; about 10 kohm, 5.5 uA in all
+* With PD high the top switch opens, and the divider falls to VREFN and carries nothing.
+XMTOP vtop PD VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 0.3 kohm, takes 0.3% off the step at tt
+XR1 vtop VTH VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; about 10 kohm, 5.5 uA in all
 XR2 VTH VTL VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; equal segment
 XR3 VTL vd1 VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; equal segment
 XR4 vd1 vd2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; equal segment

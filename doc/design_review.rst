@@ -247,3 +247,95 @@ bench or run that covers it. "CI" is the run named in the README's results.
        count.
      - ``cal_sim`` checks that every counted edge sees the step's trial code. No analog run
        covers the mixed phase.
+   * - DR20
+     - serious
+     - The choppers take int1's last settling margin: an input chopper of about 0.9 kohm ahead
+       of the pair's gate and folding switches in the path of 84 uA while slewing.
+     - Input chopper of 2 x 30 um low-threshold PMOS (about 130 ohm at ss_cold), folding
+       switches of 2 x 20 um (about 160 ohm), sink switches of 2 x 4 um NMOS (about 190 ohm).
+       The tail rose to 112 uA and each folding source to 92 uA to win back the 8% of
+       crossover that the choppers cost. int1 redrawn compact (DR25).
+     - ``int1_settle`` prints both step signs in both chopper states, judged by ``settle`` at
+       ss_cold and by the project's ``settle_goal`` (0.05%) at every corner. ``int1_loop``
+       prints both phases in both chopper states. The crossings are not run again yet
+       (``signoff/pending``, crossings).
+   * - DR21
+     - serious
+     - A chopped-offset bench cannot resolve 50 uV at the loop benches' tolerance.
+     - ``int1_chop_offset`` reads the drift of int1's output over 64 cycles at reltol 1e-6 and
+       chgtol 1e-16, with known inputs for its resolution. It resolves a change of 25 uV
+       within 1 uV, but the chopped integrator's leak at each toggle leaves -88 uV to -129 uV
+       on the matched circuit, so no row judges it yet.
+     - Open, in ``signoff/pending`` (chop_offset). One run takes 20 to 25 minutes.
+   * - DR22
+     - serious
+     - cal and sinc3 had no PD input, so a power-down during a search ends with a wrong code.
+     - cal takes PD through a two-flop synchronizer, starts its search again if PD rises
+       before done and keeps its code after done. sinc3 is the next stage's work.
+     - ``cal_sim`` cases ``pd_midway``, ``pd_rounding`` and ``pd_after_done``; ``cal_flow`` on
+       the changed logic.
+   * - DR23
+     - serious
+     - The power-down budget held only because the bias current was not counted.
+     - PD opens the IBIAS pin and clamps the bias lines. Every bench that holds bias feeds IBIAS
+       from a PMOS mirror on the measured supply (``benches/ibias_mirror.inc``), whose
+       reference leg sits on a bench-only copy of the supply.
+     - ``dsm_pd_chop`` prints ``idd_pd_ua`` at every corner, judged at tt by ``idd_pd``.
+       ``dsm_dc``'s ``idd`` as before.
+   * - DR24
+     - serious
+     - CI grows past its aim with a second whole-circuit run a corner.
+     - Measured, ``dsm_dc`` at tt on the old int1 layout, one run each with the machine loaded:
+       48.9 minutes as Magic extracts it (466 device instances in int1), 19.6 minutes with the
+       parallel fingers of each device joined into one instance (85), and 14.4 minutes with
+       that and a 10 ns step limit. All three read ones 0.750, against_int2 0 and
+       262.26 uA to 262.29 uA. The benches now simulate the joined extraction
+       (``scripts/merge_fingers.py``, matched by signoff against the schematic) with the
+       10 ns limit, and ``dsm_pd_chop`` is one run a corner for both modes. On the circuit with
+       the choppers and the power-down the same settings give 29.8 minutes for ``dsm_dc`` and
+       43.1 minutes for ``dsm_pd_chop`` at tt (``signoff sim``, machine shared), over the aim.
+     - CI time and its longest run, recorded in the README. Open, in ``signoff/pending``
+       (run_time).
+   * - DR25
+     - serious
+     - The drawn int1 was 0.29 mm2 with about 340 fF of wiring on each summing node, and its
+       settling error grew from 0.005% to 0.078% at ss_cold.
+     - ``layout/int1.py`` draws int1 compact with its choppers: 232.4 um x 339.6 um
+       (78,913 um2), 136 fF and 138 fF of wiring on the summing nodes besides their coupling
+       to their own outputs.
+     - The project's rows ``area`` and ``settle_goal`` in ``signoff/int1.toml``; ``settle_goal``
+       is missed at tt and ff_hot (``signoff/pending``), where a slow tail from the CMFB node's
+       unequal coupling to the outputs remains.
+   * - DR26
+     - serious
+     - The model's sampled noise is the formula 8kT/Cs1, which counts both phases twice.
+     - Not built yet. A ``.noise`` estimate of each phase must hold the summing nodes' DC point,
+       which needs int1's switch network as a subcircuit of its own (DR29).
+     - Open, in ``signoff/pending`` (sampled_noise). The model keeps 8kT/Cs1, a bound.
+   * - DR27
+     - serious
+     - bootsw put 2.11 V on its devices at ff_hot for 3.2 ns over four cycles.
+     - The cause was the release of the cap's bottom plate on CKB. It is now released by an
+       inverter on X once G has risen, and the cap is 0.27 pF for the compact wiring.
+     - The project's row ``bootsw_over`` (at most 0.5 ns an edge above 1.98 V, every corner);
+       0.45 ns at ff_hot and ff_rc_high. ``make switches`` on the current circuit: every switch
+       conducts at ss_cold, bootsw at 466 ohm at worst.
+   * - DR28
+     - minor
+     - ``doc/crossings.md`` mixes runs of two layouts.
+     - Not run again yet on the final circuit and layout.
+     - Open, in ``signoff/pending`` (crossings).
+   * - DR29
+     - serious
+     - Benches retype int1's switch and capacitor network, and the copies have drifted.
+     - ota1's wire estimates are one file typed out by ``scripts/ota.py``
+       (``benches/ota1_wires.inc``) that ``int1_loop``, ``int1_offset`` and ``ota1_noise``
+       include. int1's network is not a subcircuit of its own yet, so those benches still
+       carry the single 31.47 um and 63.1 um MIMs.
+     - Open, in ``signoff/pending`` (int1_network).
+   * - DR30
+     - minor
+     - The results table is typed twice, and its run column says "CI" in every row.
+     - ``scripts/results_table.py`` writes the table from a sign-off run's ``spec/values.csv``
+       into the README and the datasheet, with the bench and the view of each row.
+     - The table in the README, written from the CI run it names.

@@ -23,19 +23,17 @@ ENDCAP = 130
 BAR_GAP = 300        # diffusion edge to gate bar
 BAR = 400            # gate bar height, holds one licon
 TRACK = 500          # channel track pitch
-SPINE = 900          # spine pitch
+SPINE = 800          # spine pitch
 STUB = 290           # met1 stub width, 60 past each mcon
 IMPLANT = 180        # implant and lvtn enclosure of diffusion
 WELL = 400           # nwell enclosure of p diffusion and n tap
 DIFF_GAP = 800       # diffusion break between units that share no strip, clears the implants
 UNIT_CAP = 15660     # unit MIM cap, 0.5 pF
-CAP_GAP_X = 5000     # column gap of the array, holds the exits
-CAP_GAP_Y = 2500
+CAP_GAP_X = 3100     # column gap of the array, holds the exits
+CAP_GAP_Y = 2200
 PLATE = 700          # met3 plate beyond capm
-
-# INT1 PORTS
-PORTS = ("VINP VINN OUTP OUTN TRP TRN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB "
-         "FD FDB FN FNB VBN VBNC VBP VBPC VDD VSS").split()
+BUS = 1000           # bus pitch above and below the array
+BUS_SUM = 1500       # bus pitch beside a summing node
 
 
 def snap(value):
@@ -230,7 +228,8 @@ class Row:
 # CHANNELS AND SPINES
 class Board:
     """Rows stacked upwards from y = 0, each with a gate channel below and a strip channel above.
-    Every net that leaves a channel, or is a port or a capacitor plate, gets a met4 spine to the right."""
+    Every net that leaves a channel, or is a port or a capacitor plate, gets a met4 spine to the right,
+    or a short one beside the rows of the bootstrapped switches if only those rows hold it."""
 
     def __init__(self, canvas):
         self.top = canvas
@@ -296,6 +295,8 @@ class Board:
         """Places every row on the axis of the widest, so the P and N halves mirror about it."""
         widest = max(width for _, width in self.rows)
         shifts = [snap((widest - width) / 2) for _, width in self.rows]
+        self.ends = [shift + width for shift, (_, width) in zip(shifts, self.rows)]
+        self.starts = shifts
         for (cell, _), dx in zip(self.rows, shifts):
             self.top.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, 0)))
         self.channels = [(index, [(x + shifts[index], y, n) for x, y, n in stubs], tracks)
@@ -320,16 +321,45 @@ class Board:
             c.cut("licon", x, (y1 + y2) / 2, 170)
         c.box("li", min(xs) - 165, (y1 + y2) / 2 - 85, max(xs) + 165, (y1 + y2) / 2 + 85)
 
-    def spines(self, spine_nets):
-        """x of every spine: the listed nets, then each net that more than one channel holds."""
+    def spines(self, spine_nets, deep, zones, local_rows, cap_nets):
+        """x of every spine: the listed nets, then each net that more than one channel holds.
+        Spines of the nets in deep reach down into the array's bus band, so they keep out of zones,
+        where the array's exits rise. A net held only by the rows in local_rows gets a short spine
+        just beside those rows instead, on the side where most of its stubs are."""
         count = {}
-        for _, stubs, tracks in self.channels:
+        rows_of = {}
+        for index, stubs, tracks in self.channels:
             for net in tracks:
                 count[net] = count.get(net, 0) + 1
+                rows_of.setdefault(net, set()).add(index)
         spines = list(spine_nets)
         spines += sorted(n for n in count if count[n] > 1 and n not in spines)
-        x0 = self.right + 3000
-        return {net: x0 + k * SPINE for k, net in enumerate(spines)}
+        local = [n for n in spines if n in rows_of and rows_of[n] <= set(local_rows) and
+                 (count[n] > 1 or n in cap_nets)]
+        found = {}
+        stubs_x = {}
+        for _, stubs, _ in self.channels:
+            for x, _, net in stubs:
+                stubs_x.setdefault(net, []).append(x)
+        left = [n for n in local if sum(stubs_x[n]) / len(stubs_x[n]) < self.right / 2]
+        x = max(self.ends[k] for k in local_rows) + 2000
+        for net in local:
+            if net not in left:
+                found[net] = x
+                x += SPINE
+        x = min(self.starts[k] for k in local_rows) - 2000
+        for net in reversed(left):
+            found[net] = x
+            x -= SPINE
+        self.left_spines = [found[net] for net in left]
+        spines = [n for n in spines if n not in local]
+        x = self.right + 3000
+        for net in spines:
+            while net in deep and any(x1 <= x <= x2 for x1, x2 in zones):
+                x += 100
+            found[net] = x
+            x += SPINE
+        return found
 
     def wire(self, spine_x, extra):
         """Tracks in met2, spines in met4, joined by stacked vias. extra: net -> list of y where a
@@ -339,14 +369,14 @@ class Board:
         for _, stubs, tracks in self.channels:
             for net, y in tracks.items():
                 xs = [x for x, _, n in stubs if n == net]
+                low, high = min(xs) - 160, max(xs) + 160
                 if net in spine_x:
                     x2 = spine_x[net]
                     c.via2(x2, y)
                     c.via3(x2, y)
                     reach[net].append(y)
-                else:
-                    x2 = max(xs)
-                c.box("m2", min(xs) - 160, y - 100, x2 + 100, y + 100)
+                    low, high = min(low, x2 - 100), max(high, x2 + 100)
+                c.box("m2", low, y - 100, high, y + 100)
         for net, ys in extra.items():
             reach[net] += ys
             for y in ys:
@@ -374,7 +404,7 @@ def capacitor(canvas, x, y, width, height):
 
 def cap_array(canvas, x0, y0, kinds):
     """Common-centroid array of unit caps with a ring of shorted dummies. kinds maps a letter to
-    (top net, bottom net). Returns the bus connections as net -> list of (x, y) of exit ends."""
+    (top net, bottom net). Returns the exits as (half, net) -> list of x, and the y where they end."""
     c = canvas
     top_half = "ABABCDABAB"
     swap = {"A": "B", "B": "A", "C": "D", "D": "C"}
@@ -405,7 +435,6 @@ def cap_array(canvas, x0, y0, kinds):
     c.box("m3", left, y_bottom, right, y_bottom + UNIT_CAP + 2 * PLATE)
     c.box("m3", left, y_bottom, left + UNIT_CAP + 2 * PLATE, y_top)
     c.box("m3", right - UNIT_CAP - 2 * PLATE, y_bottom, right, y_top)
-    y_ground = y0 - 2.5 * pitch_y + UNIT_CAP / 2
 
     # active columns, two units a half
     for half, pattern in (("top", top_half), ("bottom", bottom_half)):
@@ -420,8 +449,8 @@ def cap_array(canvas, x0, y0, kinds):
             # one plate and one top strip for the pair
             c.box("m3", x - PLATE, y_low - PLATE, x + UNIT_CAP + PLATE, y_high + PLATE)
             c.box("m4", x, y_low, x + UNIT_CAP, y_high)
-            x_top = x + UNIT_CAP + 1300
-            x_bottom = x + UNIT_CAP + 2600
+            x_top = x + UNIT_CAP + 600
+            x_bottom = x + UNIT_CAP + 1400
             if half == "top":
                 y_reach, y_join = y0 + UNIT_CAP + PLATE + 2000, y_high - 800
             else:
@@ -429,25 +458,38 @@ def cap_array(canvas, x0, y0, kinds):
             c.box("m4", x, y_join - 300, x_top + 200, y_join + 300)
             c.box("m4", x_top - 200, min(y_join, y_reach), x_top + 200, max(y_join, y_reach))
             y_plate = y_join - 2000 if half == "top" else y_join + 2000
-            c.box("m3", x + UNIT_CAP, y_plate - 400, x_bottom + 400, y_plate + 400)
+            c.box("m3", x + UNIT_CAP, y_plate - 400, x_bottom + 250, y_plate + 400)
             c.via3(x_bottom, y_plate)
             c.box("m4", x_bottom - 200, min(y_plate, y_reach), x_bottom + 200, max(y_plate, y_reach))
             ends.setdefault((half, top_net), []).append(x_top)
             ends.setdefault((half, bottom_net), []).append(x_bottom)
-    return ends, y0 + UNIT_CAP + PLATE + 2000, y0 - 5 * pitch_y - PLATE - 2000, (left, y_ground)
+    return ends, y0 + UNIT_CAP + PLATE + 2000, y0 - 5 * pitch_y - PLATE - 2000
 
 
-def buses(canvas, ends, y_start, step, spine_x, direction):
-    """m3 buses from the array's exits to the spines, one a net. Returns net -> bus y."""
+def bus_offsets(order):
+    offsets, y = {}, 0
+    for k, net in enumerate(order):
+        if k:
+            y += BUS_SUM if {net, order[k - 1]} & {"SUMP", "SUMN"} else BUS
+        offsets[net] = y
+    return offsets
+
+
+def buses(canvas, ends, order, y_start, direction, reach_x):
+    """m3 buses from the array's exits, one a net, each reaching from its exits to reach_x (a spine
+    or a return line). Returns net -> bus y."""
     c = canvas
     found = {}
-    for k, net in enumerate(sorted(ends)):
-        y = y_start + direction * k * step
+    for net, offset in bus_offsets(order).items():
+        if net not in ends:
+            continue
+        y = y_start + direction * offset
         xs = ends[net]
         for x in xs:
             c.via3(x, y)
             c.box("m4", x - 200, min(y, y_start), x + 200, max(y, y_start))
-        c.box("m3", spine_x[net] - 250, y - 250, max(xs) + 250, y + 250)
+        xs = xs + reach_x[net]
+        c.box("m3", min(xs) - 250, y - 250, max(xs) + 250, y + 250)
         found[net] = y
     return found
 
@@ -463,42 +505,57 @@ def plan(devices):
     named = {d["name"]: d for d in devices}
     rows = []
 
-    def solo(name):
-        return ({"A": name}, "A" * 64, {}, None)        # every finger of one device
+    def solo(name, count=None):
+        return ({"A": name}, "A" * 64, {name: count} if count else {}, None)     # every finger of one device
+
+    # top-plate and reference switches around the input chopper, next to the array
+    chopper = {"A": "xota_XMXIP1", "B": "xota_XMXIN1", "C": "xota_XMXIP2", "D": "xota_XMXIN2"}
+    rows.append(("p", [("VDD", [solo("XMRPP", 2), solo("XMTCP", 2), solo("XMTSP", 2),
+                                (chopper, "ADDABCCBCBBCDAADADDABCCB", {n: 12 for n in chopper.values()}, "VDD"),
+                                solo("XMTSN", 2), solo("XMTCN", 2), solo("XMRNP", 2)])]))
+
+    # input pair, common-centroid
+    pair = {"A": "xota_XMIP", "B": "xota_XMIN"}
+    rows.append(("n", [("VSS", [(pair, "ABBA" * 8, {}, "VSS")])]))
+
+    # NMOS cascodes between the halves of the sink chopper, plate and common-mode switches outside
+    sink_chopper = {"A": "xota_XMXKP1", "B": "xota_XMXKN1", "C": "xota_XMXKP2", "D": "xota_XMXKN2"}
+    counts = {n: 4 for n in sink_chopper.values()}
+    rows.append(("n", [("VSS", [solo("XMRPN")] + [solo(f"xota_XMS{k}N") for k in (1, 2, 3, 4)]
+                        + [(sink_chopper, "ADDA", counts, "VSS"),
+                           ({"A": "xota_XMKP", "B": "xota_XMKN"}, "ABBA" * 64, {}, "VSS"),
+                           (sink_chopper, "BCCB", counts, "VSS")]
+                        + [solo(f"xota_XMS{k}N") for k in (8, 7, 6, 5)] + [solo("XMRNN")])]))
+
+    # sinks and tail, one finger a schematic unit, because the mirrors rely on equal unit widths.
+    # The tail rows go without dummies, so that they are no wider than the sink rows.
+    sinks = {"A": "xota_XMFP", "B": "xota_XMFN", "C": "xota_XMDP", "D": "xota_XMDN"}
+    for pattern in ("ACDCDB", "BDCDCA", "ABABAB"):
+        rows.append(("n", [("VSS", [(sinks, pattern, {}, "VSS")])]))
+    for _ in range(4):
+        rows.append(("n", [("VSS", [({"A": "xota_XMT"}, "A" * 7, {}, None)])]))
+
+    # folding sources, folding chopper and PMOS cascodes
+    sources = {"A": "xota_XMSP", "B": "xota_XMSN"}
+    for pattern in ("ABBAABBABAABBAAB", "ABBAABBABAABBAAB", "ABBAABBAABBAAB"):
+        rows.append(("p", [("VDD", [(sources, pattern, {}, "VDD")])]))
+    fold_chopper = {"A": "xota_XMXFP1", "B": "xota_XMXFN1", "C": "xota_XMXFP2", "D": "xota_XMXFN2"}
+    counts = {n: 8 for n in fold_chopper.values()}
+    rows.append(("p", [("VDD", [solo(f"xota_XMS{k}P") for k in (1, 2, 3, 4)]
+                        + [(fold_chopper, "ADDABCCB", counts, "VDD"),
+                           ({"A": "xota_XMCP", "B": "xota_XMCN"}, "ABBA" * 64, {}, "VDD"),
+                           (fold_chopper, "ADDABCCB", counts, "VDD")]
+                        + [solo(f"xota_XMS{k}P") for k in (8, 7, 6, 5)])]))
 
     # bootstrapped switches, VINP's on the left, VINN's mirrored on the right, the short between
-    inner = ("XMS", "XMC", "XMK", "XMD", "XMB", "XMY", "XMZ")
+    inner = ("XMS", "XMC", "XMK", "XMD", "XMB", "XMY", "XMZ", "XMI")
     rows.append(("n", [("VSS", [solo(f"xsip_{n}") for n in inner] + [solo(f"xshort_{n}") for n in inner]
                         + [solo(f"xsin_{n}") for n in reversed(inner)])]))
     rows.append(("p", [("xsip_CP", [solo("xsip_XMP"), solo("xsip_XMT")]),
-                       ("VDD", [solo("xsip_XMU"), solo("xshort_XMU"), solo("xsin_XMU")]),
+                       ("VDD", [solo("xsip_XMU"), solo("xsip_XMJ"), solo("xshort_XMU"), solo("xshort_XMJ"),
+                                solo("xsin_XMJ"), solo("xsin_XMU")]),
                        ("xshort_CP", [solo("xshort_XMP"), solo("xshort_XMT")]),
                        ("xsin_CP", [solo("xsin_XMT"), solo("xsin_XMP")])]))
-
-    # reference, top-plate and common-mode switches, each P device mirrored by its N partner
-    rows.append(("n", [("VSS", [solo("XMRPN")] + [solo(f"xota_XMS{k}N") for k in (1, 2, 3, 4, 8, 7, 6, 5)]
-                        + [solo("XMRNN")])]))
-    rows.append(("p", [("VDD", [solo("XMRPP"), solo("XMTCP"), solo("XMTSP")]
-                        + [solo(f"xota_XMS{k}P") for k in (1, 2, 3, 4, 8, 7, 6, 5)]
-                        + [solo("XMTSN"), solo("XMTCN"), solo("XMRNP")])]))
-
-    # ota1, interdigitated with dummies at the ends; the input pair common-centroid over two rows.
-    # Every finger is one schematic unit, because the mirrors rely on equal unit widths. Long
-    # devices therefore take several rows.
-    pair = {"A": "xota_XMIP", "B": "xota_XMIN"}
-    tail = {"A": "xota_XMT"}
-    sinks = {"A": "xota_XMFP", "B": "xota_XMFN", "C": "xota_XMDP", "D": "xota_XMDN"}
-    sources = {"A": "xota_XMSP", "B": "xota_XMSN"}
-    for _ in range(4):
-        rows.append(("n", [("VSS", [(tail, "A" * 6, {}, "VSS")])]))
-    for pattern in ("ABBAAB", "BAABCDDC", "DCCD"):
-        rows.append(("n", [("VSS", [(sinks, pattern, {}, "VSS")])]))
-    rows.append(("n", [("VSS", [({"A": "xota_XMKP", "B": "xota_XMKN"}, "ABBA" * 64, {}, "VSS")])]))
-    rows.append(("n", [("VSS", [(pair, "ABBA" * 4, {}, "VSS")])]))
-    rows.append(("n", [("VSS", [(pair, "BAAB" * 4, {}, "VSS")])]))
-    for _ in range(3):
-        rows.append(("p", [("VDD", [(sources, "ABBA" * 3 + "AB", {}, "VDD")])]))
-    rows.append(("p", [("VDD", [({"A": "xota_XMCP", "B": "xota_XMCN"}, "ABBA" * 64, {}, "VDD")])]))
     return named, rows
 
 
@@ -551,28 +608,86 @@ def lay_rows(board, devices):
 
 
 # SMALL CAPACITORS
-def small_caps(canvas, caps, x0, y0):
-    """Bootstrap and common-mode caps in a column below the array, each with a met3 feeder a plate
-    reaching left to its spine. Returns net -> list of feeder y."""
+class Feeders:
+    """met3 feeders from the small caps to their spines, kept clear of every other net's met3."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.taken = []      # (net, x1, y1, x2, y2)
+
+    def hold(self, net, x1, y1, x2, y2):
+        self.taken.append((net, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def clear(self, net, x1, x2, y):
+        """No other net within spacing, and no piece of its own net close enough to leave a notch."""
+        for n, *b in self.taken:
+            apart = b[2] + 300 <= x1 - 250 or x2 + 250 <= b[0] - 300 or b[3] + 300 <= y - 250 or y + 250 <= b[1] - 300
+            if n != net and not apart:
+                return False
+            covers = b[1] <= y - 250 and y + 250 <= b[3] and b[3] - b[1] > 1000
+            if n == net and not apart and not covers and (b[1] + b[3]) / 2 != y:
+                return False
+        return True
+
+    def find(self, net, x1, x2, y_low, y_high):
+        """A free y between y_low and y_high for a feeder from x1 to x2, nearest the middle."""
+        middle = (y_low + y_high) / 2
+        for step in range(0, int((y_high - y_low) / 2) + 1, 50):
+            for y in (middle + step, middle - step):
+                if self.clear(net, x1, x2, snap(y)):
+                    return snap(y)
+        return None
+
+    def draw(self, net, x1, x2, y):
+        self.canvas.box("m3", x1 - 250, y - 250, x2 + 250, y + 250)
+        self.hold(net, x1, y - 250, x2, y + 250)
+
+
+def small_caps(canvas, caps, rows, spine_x, feeders, top):
+    """Places each small cap in the free space left of the rows, from the top down, and feeds both
+    plates to their spines. Returns net -> list of feeder y, for the spines' via3s."""
     c = canvas
-    feeders = {}
-    y = y0
+    placed = []
+    reach = {}
+    first_spine = min(spine_x.values())
     for device in caps:
         top_net, bottom_net = device["nets"][:2]
         w = snap(device["w"] * 1000)
         h = snap(device["l"] * 1000)
-        y -= h + 2 * PLATE
-        capacitor(c, x0, y, w, h)
-        y_bottom = y + h / 2
-        c.box("m3", x0 - 3000, y_bottom - 250, x0, y_bottom + 250)
-        y_top = y + h + PLATE + 2000
-        c.box("m4", x0 + w / 2 - 200, y + h / 2, x0 + w / 2 + 200, y_top)
-        c.via3(x0 + w / 2, y_top)
-        c.box("m3", x0 - 3000, y_top - 250, x0 + w / 2, y_top + 250)
-        feeders.setdefault(bottom_net, []).append((x0 - 3000, y_bottom))
-        feeders.setdefault(top_net, []).append((x0 - 3000, y_top))
-        y -= 4000
-    return feeders
+        found = None
+        y = top - h - PLATE - 1000
+        while found is None and y > 0:
+            x = PLATE + 500
+            while x + w + PLATE + 2800 < first_spine:
+                box = (x - PLATE - 1000, y - PLATE - 1000, x + w + PLATE + 2800, y + h + PLATE + 1000)
+                beside = [b for b in rows if b[1] < box[3] and box[1] < b[3]]
+                plate = (x - PLATE, y - PLATE, x + w + PLATE + 1700, y + h + PLATE)
+                if all(box[2] <= b[0] for b in beside) and \
+                        all(box[2] <= b[0] or b[2] <= box[0] or box[3] <= b[1] or b[3] <= box[1] for b in placed) and \
+                        all(plate[2] + 1200 <= b[0] or b[2] + 1200 <= plate[0] or plate[3] + 1200 <= b[1] or
+                            b[3] + 1200 <= plate[1] for _, *b in feeders.taken):
+                    y_bottom = feeders.find(bottom_net, x + w + PLATE, spine_x[bottom_net], y + 400, y + h / 2 - 400)
+                    y_top = feeders.find(top_net, x + w + PLATE + 1450, spine_x[top_net], y + h / 2 + 400, y + h - 400)
+                    if y_bottom is not None and y_top is not None:
+                        found = (x, y, y_bottom, y_top, box)
+                        break
+                x += 1000
+            y -= 500
+        if found is None:
+            raise SystemExit(f"int1.py: no room left of the rows for {device['name']}")
+        x, y, y_bottom, y_top, box = found
+        placed.append(box)
+        capacitor(c, x, y, w, h)
+        x_via = x + w + PLATE + 1450
+        c.box("m4", x + w - 500, y_top - 250, x_via + 250, y_top + 250)
+        c.via3(x_via, y_top)
+        feeders.draw(bottom_net, x + w, spine_x[bottom_net], y_bottom)
+        feeders.draw(top_net, x_via, spine_x[top_net], y_top)
+        # a bottom plate keeps 1.2 um from unrelated met3
+        feeders.hold(bottom_net, x - PLATE - 900, y - PLATE - 900, x + w + PLATE + 900, y + h + PLATE + 900)
+        reach.setdefault(bottom_net, []).append(y_bottom)
+        reach.setdefault(top_net, []).append(y_top)
+    return reach
 
 
 # INT1
@@ -584,6 +699,7 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: int1.py OUT.gds")
     subckts = read_subckts(SCHEMATIC)
+    ports = subckts["int1"]["ports"]
     devices = flatten(subckts, "int1")
     layout = db.Layout()
     layout.dbu = 0.001
@@ -591,9 +707,9 @@ def main():
     canvas = Canvas(layout, top)
     board = Board(canvas)
     lay_rows(board, [d for d in devices if not d["model"].startswith("cap")])
-    axis = board.center()
+    board.center()
 
-    # capacitors: the array holds the unit caps of Cs1 and Ci1, the rest go below it
+    # capacitors: the array holds the unit caps of Cs1 and Ci1, the small ones sit beside the rows
     caps = [d for d in devices if d["model"].startswith("cap")]
     pairs = {v: k for k, v in ARRAY.items()}
     units = [d for d in caps if tuple(d["nets"][:2]) in pairs]
@@ -602,32 +718,57 @@ def main():
     if counts != {"A": 16, "B": 16, "C": 4, "D": 4} or any(abs(d["w"] * 1000 - UNIT_CAP) > 1 for d in units):
         raise SystemExit(f"int1.py: the array wants 16 units of Ci1 and 4 of Cs1 a side, {UNIT_CAP} nm square; found {counts}")
 
-    spine_nets = PORTS + sorted({n for d in caps for n in d["nets"][:2]} - set(PORTS))
-    # spines first, so the array and small caps know where to feed
-    spine_x = board.spines(spine_nets)
-    array_x = max(spine_x.values()) + 6000
-    array_top = -(UNIT_CAP + PLATE + 2000 + 8 * 1000 + 2000)
-    ends, reach_top, reach_bottom, ground = cap_array(canvas, array_x, array_top, ARRAY)
+    # spines: each summing node beside its own output, the supplies and the common-mode feedback
+    # between the halves, away from the plates that swing
+    middle = ["OUTP", "SUMP", "VSS", "CMFB", "VDD", "SUMN", "OUTN"]
+    rest = [n for n in ports if n not in middle]
+    inner = sorted({n for d in caps for n in d["nets"][:2]} - set(ports) - set(middle))
+    spine_nets = rest[:len(rest) // 2] + middle + rest[len(rest) // 2:] + inner
+    top_order = ["SUMP", "OUTP", "TRP", "BP", "VSS", "BN", "TRN", "OUTN", "SUMN"]
+    pitch = UNIT_CAP + CAP_GAP_X
+    columns = 12        # ten active columns between the ring's two
+    zones = [(PLATE + k * pitch + UNIT_CAP - 100, PLATE + k * pitch + UNIT_CAP + 2150) for k in range(columns)]
+    booted = [len(board.rows) - 2, len(board.rows) - 1]     # bootstrapped switches, the top two rows
+    spine_x = board.spines(spine_nets, top_order, zones, booted, set(inner))
+
+    # array below the rows, its top buses just under the lowest row
+    array_top = -(800 + max(bus_offsets(top_order).values()) + 2000 + PLATE + UNIT_CAP)
+    ends, reach_top, reach_bottom = cap_array(canvas, PLATE, array_top, ARRAY)
     top_ends = {net: xs for (half, net), xs in ends.items() if half == "top"}
     bottom_ends = {net: xs for (half, net), xs in ends.items() if half == "bottom"}
-    feeders = small_caps(canvas, small, array_x, reach_bottom - 8 * 1000 - 6000)
-    extra = {}
-    top_y = {net: reach_top + 1000 * k for k, net in enumerate(sorted(top_ends))}
-    bottom_y = {net: reach_bottom - 1000 * k for k, net in enumerate(sorted(bottom_ends))}
-    for net, y in list(top_y.items()) + list(bottom_y.items()):
-        extra.setdefault(net, []).append(y)
-    feeders.setdefault("VSS", []).append(ground)
-    for net, points in feeders.items():
-        extra.setdefault(net, []).extend(y for _, y in points)
+    top_ends["VSS"] = [PLATE + UNIT_CAP // 2]     # the top-left dummy's plate, which is the ring's VSS
+    array_right = PLATE + (columns - 1) * pitch + UNIT_CAP + PLATE
+    bottom_order = [net for net in top_order if net != "VSS"]
+    returns = {net: array_right + 1500 + k * BUS for k, net in enumerate(bottom_order)}
+    reach_x = {net: [spine_x[net]] + ([returns[net]] if net in returns else []) for net in top_order}
+    top_y = buses(canvas, top_ends, top_order, reach_top, 1, reach_x)
+    bottom_y = buses(canvas, bottom_ends, bottom_order, reach_bottom, -1, {n: [returns[n]] for n in bottom_order})
+    for net in bottom_y:
+        canvas.box("m4", returns[net] - 200, bottom_y[net] - 250, returns[net] + 200, top_y[net] + 250)
+        canvas.via3(returns[net], bottom_y[net])
+        canvas.via3(returns[net], top_y[net])
+    ground = top_ends["VSS"][0]
+    canvas.box("m4", ground - 250, array_top + UNIT_CAP // 2, ground + 250, top_y["VSS"])
+    extra = {net: [y] for net, y in top_y.items()}
+
+    # small caps left of the rows, clear of the pads on the spines they cross
+    feeders = Feeders(canvas)
+    for _, stubs, tracks in board.channels:
+        for net, y in tracks.items():
+            if net in spine_x:
+                feeders.hold(net, spine_x[net] - 250, y - 250, spine_x[net] + 250, y + 250)
+    rows = []
+    for instance in top.each_inst():
+        box = instance.bbox()
+        rows.append((box.left, box.bottom, box.right, box.top))
+    if board.left_spines:
+        rows.append((min(board.left_spines) - 600, 0, max(board.left_spines) + 600, board.y))
+    for net, ys in small_caps(canvas, small, rows, spine_x, feeders, board.y).items():
+        extra.setdefault(net, []).extend(ys)
     reach = board.wire(spine_x, extra)
-    buses(canvas, top_ends, reach_top, 1000, spine_x, 1)
-    buses(canvas, bottom_ends, reach_bottom, 1000, spine_x, -1)
-    for net, points in feeders.items():
-        for x, y in points:
-            canvas.box("m3", spine_x[net] - 250, y - 250, x, y + 250)
 
     # ports labelled on their spines
-    for net in PORTS:
+    for net in ports:
         canvas.label(net, spine_x[net], max(reach[net]))
 
     top.flatten(True)
@@ -635,7 +776,8 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     box = top.dbbox()
-    print(f"int1: {box.width():.1f} um x {box.height():.1f} um, {len(devices)} devices, wrote {out}")
+    print(f"int1: {box.width():.1f} um x {box.height():.1f} um, {box.width() * box.height():.0f} um2, "
+          f"{len(devices)} devices, wrote {out}")
 
 
 if __name__ == "__main__":

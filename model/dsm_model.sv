@@ -36,6 +36,8 @@ module dsm_model (
   real offset_mv  = 0.0;     // input-referred offset of int1
   real qoffset_mv = 0.0;     // quantizer offset at int2's output
   real trim_lsb_mv = 0.5;    // ideal trim step, used without a table
+  integer chop = 0;          // 1 chops ota1: its offset and flicker change sign each period
+  real chop_residual_uv = 0.0; // offset left by the choppers' charge injection, uV
   integer seed = 1;
 
   real    trim_mv [0:63];    // trim at the input for each code, mV
@@ -114,6 +116,8 @@ module dsm_model (
     void'($value$plusargs("qoffset_mv=%f", qoffset_mv));
     void'($value$plusargs("trim_lsb_mv=%f", trim_lsb_mv));
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("chop=%d", chop));
+    void'($value$plusargs("chop_residual_uv=%f", chop_residual_uv));
 
     // trim table: one "code value_mV" line for each code, else the ideal steps
     for (code = 0; code < 64; code++)
@@ -166,8 +170,8 @@ module dsm_model (
     dout = 1'b0;
   end
 
-  // INPUT-REFERRED NOISE OF ONE SAMPLE
-  function automatic real input_noise();
+  // FLICKER OF ONE SAMPLE
+  function automatic real flicker_noise();
     real flicker;
     flicker = 0.0;
     for (int k = 0; k < FLICKER_SECTIONS; k++) begin
@@ -175,22 +179,31 @@ module dsm_model (
                        + $sqrt(1.0 - flicker_rho[k] * flicker_rho[k]) * gauss();
       flicker += flicker_state[k];
     end
-    input_noise = ktc_sigma * gauss() + thermal_sigma * gauss() + flicker_scale * flicker;
+    flicker_noise = flicker_scale * flicker;
   endfunction
 
   // ONE CLOCK PERIOD
   // The quantizer decides on int2's held output as phase 1 starts. Cs1 samples the input and
   // Cs2a, Cs2b sample int1's held output in phase 1, and both integrators take their charge in
   // phase 2, with D setting the reference on Cs1 and Cs2b.
-  real sample1, sample2, feedback, target1;
+  real sample1, sample2, feedback, target1, amplifier;
   logic decision;
+  logic chop_phase = 1'b0;
 
   always @(posedge clk) begin
     decision = (v2 + qoffset_mv * 1.0e-3) > 0.0;
     dout <= decision;
     feedback = decision ? vref : -vref;
 
-    sample1 = (short ? 0.0 : vin) + (offset_mv + trim_mv[trim]) * 1.0e-3 + input_noise();
+    // ota1's offset and flicker sit between the choppers, so in chop mode they leave the
+    // integrator with the sign of the chopper phase, and only the injection residual stays.
+    amplifier = offset_mv * 1.0e-3 + flicker_noise();
+    if (chop != 0) begin
+      amplifier = (chop_phase ? -amplifier : amplifier) + chop_residual_uv * 1.0e-6;
+      chop_phase = ~chop_phase;
+    end
+    sample1 = (short ? 0.0 : vin) + trim_mv[trim] * 1.0e-3 + amplifier
+            + ktc_sigma * gauss() + thermal_sigma * gauss();
     sample2 = v1;
 
     target1 = p1 * v1 + g1 * a1 * (sample1 - feedback);

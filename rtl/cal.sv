@@ -3,6 +3,7 @@ module cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dout,
+  input  logic       pd,
   output logic [5:0] trim,
   output logic       short,
   output logic       done
@@ -28,6 +29,7 @@ module cal (
   logic        kept_valid;  // some bit was kept, so kept_ones belongs to code
   logic [13:0] last_ones;   // ones of the previous step
   logic [5:0]  probe;
+  logic [1:0]  pd_sync;
 
   // TRIAL CODE
   // Step s tries code with bit 5 - s set. The rounding count tries code + 1. When no bit was
@@ -48,6 +50,15 @@ module cal (
     distance = (count >= HALF) ? count - HALF : HALF - count;
   endfunction
 
+  // PD SYNCHRONIZER
+  // PD comes from outside the clock domain, so it passes two flops before the search sees it.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      pd_sync <= '0;
+    else
+      pd_sync <= {pd_sync[0], pd};
+  end
+
   // SEARCH
   // DOUT is valid while CLK is low, so every register moves on the falling edge.
   always_ff @(negedge clk or negedge rst_n) begin
@@ -63,6 +74,18 @@ module cal (
       trim       <= 6'd32;
       short      <= 1'b1;
       done       <= 1'b0;
+    end else if (pd_sync[1] && !done) begin
+      // DOUT reads low through a power-down, so a search it breaks starts again once PD falls.
+      state      <= SETTLE;
+      step       <= '0;
+      cycle      <= '0;
+      ones       <= '0;
+      code       <= '0;
+      kept_ones  <= '0;
+      kept_valid <= 1'b0;
+      last_ones  <= '0;
+      trim       <= 6'd32;
+      short      <= 1'b1;
     end else begin
       case (state)
         SETTLE: begin

@@ -18,6 +18,7 @@ CORNERS = {
     "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high", rescap="res_high__cap_high"),
     "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom", rescap="res_typical__cap_typical"),
     "ff_hot": dict(process="ff", vdd=1.98, temp=85, res="low", cap="low", rescap="res_low__cap_low"),
+    "ff_rc_high": dict(process="ff", vdd=1.98, temp=85, res="high", cap="high", rescap="res_high__cap_high"),
 }
 PARAMS = dict(vcm=0.9, vrefp=1.2, vrefn=0.6, ibias=10e-6)
 
@@ -175,7 +176,8 @@ def write(results, stress, corners, command):
              "Every switch kind of the modulator is simulated at the size used in circuits/. The deck",
              "benches/switches.sp forces 1 mV across each switch at a swept level, with the gate at the rail of",
              "the corner and the bulk at the other rail, and Ron is 1 mV over the current. The bootstrapped switch",
-             "is clocked like SI with 2 pF on its output and is read late in its on phase. Before the run, the",
+             "is clocked like SI with 2 pF on its output and the drawn int1's heaviest wire loads on its boosted",
+             "nodes, and is read late in its on phase. Before the run, the",
              "script checks that each device in the deck has the model, width and length of the circuit device it",
              "copies. A switch counts as off above 1 Mohm.", "",
              "## Worst on-resistance", "",
@@ -201,16 +203,19 @@ def write(results, stress, corners, command):
                  else "" for kind in kinds]
         lines.append(f"| {level / 1e3:.3f} | " + " | ".join(cells) + " |")
     lines += ["", "## Bootstrapped switch stress", "",
-              "The deck benches/bootsw_stress.sp samples 0.6 V to 1.2 V steps onto 2 pF and records the largest",
-              "voltage between any two terminals of each device inside bootsw, the edges included, and the",
-              "longest time that any device spends above 1.99 V over the run's four cycles.", "",
-              "| corner | worst device voltage (V) | device | time above 1.99 V (ns) | boosted gate above input (V) | settling error at 150 ns (%) |",
+              "The deck benches/bootsw_stress.sp samples 0.6 V to 1.2 V steps onto 2 pF with the light wire loads",
+              "of int2, which give the largest boost. It records the largest voltage between any two terminals of",
+              "each device inside bootsw, the edges included, and for each device and each of the eight clock edges",
+              "the time during which the device sees more than the 1.98 V supply maximum (read at 1.985 V). The",
+              "table gives the longest of those times, which must stay within 0.5 ns.", "",
+              "| corner | worst device voltage (V) | device | longest time above 1.98 V in one edge (ns) | boosted gate above input (V) | settling error at 150 ns (%) |",
               "|---|---|---|---|---|---|"]
     for corner in corners:
         values = dict(stress[corner])
         device = max((name for name in values if name.startswith("vmax_")), key=lambda name: values[name])
         settle = max(value for name, value in stress[corner] if name == "settle_pct")
-        lines.append(f"| {corner} | {values[device]:.2f} | {device[5:]} | {values['over_ns']:.1f} | {values['boost_v']:.2f} | {settle:.2g} |")
+        edge = max(value for name, value in stress[corner] if name == "over_edge_ns")
+        lines.append(f"| {corner} | {values[device]:.3f} | {device[5:]} | {edge:.2f} | {values['boost_v']:.2f} | {settle:.2g} |")
     lines += ["", "## Run", "", "```", command, "```", "",
               "Corners in order: " + ", ".join(corners) + ". Decks and logs are written under build/switches/.", ""]
     (ROOT / "doc" / "switches.md").write_text("\n".join(lines))
@@ -218,7 +223,7 @@ def write(results, stress, corners, command):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", default="ss_cold,tt,ff_hot", help="comma-separated, the first one is tabled in full")
+    parser.add_argument("--corners", default="ss_cold,tt,ff_hot,ff_rc_high", help="comma-separated, the first one is tabled in full")
     args = parser.parse_args()
     corners = args.corners.split(",")
     unknown = [corner for corner in corners if corner not in CORNERS]

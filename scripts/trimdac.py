@@ -6,12 +6,15 @@ def mos(name, d, g, s, b, kind, w, l, note=""):
     line = f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:g} l={l:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}"
     return line + (f" ; {note}" if note else "")
 
-out = ["* Typed out by scripts/trimdac.py", ".subckt trimdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREFP VREFN P1 P1B P2 P2B TRP TRN VDD VSS", "* P1B and P2B are not used.", ""]
+out = ["* Typed out by scripts/trimdac.py", ".subckt trimdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VREFP VREFN P1 P1B P2 P2B TRP TRN VDD VSS", "* P1B and P2B are not used.", ""]
 out += ["* DIVIDER",
         "* Eleven equal segments from VREFP to VREFN put 54.5 mV between the taps, so the",
         "* differential step is 109 mV and one unit of 9.25 fF moves 1.0 fC, 0.5 mV on 2 pF.",
-        "* The ratio sets the step, so it tracks the reference at every corner."]
-nodes = ["VREFP", "VTH", "VTL"] + [f"vd{i}" for i in range(1, 9)] + ["VREFN"]
+        "* The ratio sets the step, so it tracks the reference at every corner.",
+        "* With PD high the top switch opens, and the divider falls to VREFN and carries nothing.",
+        mos("XMTOP", "vtop", "PD", "VREFP", "VDD", "pfet_01v8_lvt", 20, 0.35,
+            "about 0.3 kohm, takes 0.3% off the step at tt")]
+nodes = ["vtop", "VTH", "VTL"] + [f"vd{i}" for i in range(1, 9)] + ["VREFN"]
 for i in range(11):
     note = "about 10 kohm, 5.5 uA in all" if i == 0 else "equal segment"
     out.append(f"XR{i+1} {nodes[i]} {nodes[i+1]} VSS sky130_fd_pr__res_high_po w=0.69 l=20" + (f" ; {note}" if note else ""))

@@ -4,7 +4,8 @@ This IP is a second-order, single-bit, fully differential switched-capacitor del
 modulator for the bridge and thermopile channels of sensor chips. It runs from one 1.8 V supply
 (1.62 V to 1.98 V, -20 C to 85 C) at 2.56 MHz with an oversampling ratio of 128, so the signal
 band is 10 kHz, and it aims at 78 dB SNDR. The quantizer is a dual strong-arm comparator, and a
-6-bit capacitor trim array cancels the offset of the first integrator at start-up.
+6-bit capacitor trim array cancels the offset of the first integrator at start-up. The first
+integrator can be chopped (CHOP), and the whole modulator can be powered down (PD).
 
 The loop has two delaying integrators (the Boser-Wooley form) with a1 = b1 = 0.25, a2 = 0.25 and
 b2 = 0.125, which gives the noise transfer (1 - z^-1)^2. Full scale is the 0.6 V differential
@@ -15,9 +16,9 @@ reference, so a +300 mV input gives a ones density of 0.75.
                ^  ^           ^            ^     |
    trimdac ----+  |           |            |     | D, DB
      ^            +--------- clkgen -------+-----+
- TRIM[5:0]                    ^   ^
-                             CLK SHORT
- bias: IBIAS --> bias voltages of ota1 and ota2
+ TRIM[5:0]               ^   ^    ^   ^
+                       CLK SHORT CHOP PD
+ bias: IBIAS, PD --> bias voltages of ota1 and ota2
 ```
 
 Every analog block is a SPICE subcircuit on SKY130 devices, one block a file in `circuits/`.
@@ -25,94 +26,199 @@ The integrators sample on phase 1 (CLK high) and integrate on phase 2 (CLK low).
 
 ## Results
 
-Each figure names its view and the run that made it. "Schematic" means the block netlists with
-estimated wire loads and kit junction areas; "extracted" means int1 drawn by `layout/int1.py` and
-extracted by Magic (capacitance only), with every other block as a schematic. "Model" means the
-real-number model with parameters from block runs at that corner (see Model below). Rows with a
-bound are the specification's; rows marked "own" are the project's.
+The table below is written by `scripts/results_table.py` from the `spec/values.csv` of the
+sign-off runs that it names, one line a row and corner. "Schematic" means the block netlists with
+estimated wire loads and kit junction areas. "Extracted int1" means int1 drawn by
+`layout/int1.py`, extracted by Magic (capacitance only) with the parallel fingers of each device
+joined, and every other block as a schematic. "Model" means the real-number model with its
+parameters from block runs at that corner (see Model). Rows marked "specification" carry the
+specification's limits, and rows marked "own" are the project's. A row judged at fewer corners
+shows the other corners only where its bench printed them, and a row with several values at a
+corner (both step signs, both phases, both chopper states) lists them all. Rows that stand in
+`signoff/pending` are missed and listed there with their reasons.
 
-| row | limit | tt | ss_cold | ff_hot | view | run |
-|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz sine, 10 kHz band (sndr) | at least 78 dB | 80.72 dB | 81.10 dB | 80.07 dB | model, block runs on the extracted int1 | CI |
-| SNDR stretch (sndr_stretch) | stretch, at least 84 dB | 80.72 dB | 81.10 dB | 80.07 dB | model | CI, missed |
-| SNDR over the project's 81 dB goal (own, printed as goal_margin_db) | at least 0 dB | -0.28 dB | +0.10 dB | -0.93 dB | model | CI, missed at tt and ff_hot |
-| ones density, +300 mV DC (ones_tt, ones) | 0.725 to 0.775 | 0.750 | 0.750 | 0.745 | extracted int1 | CI |
-| model ones density, same case (ones_model) | 0.725 to 0.775 at tt | 0.750 | 0.750 | 0.745 | model | CI |
-| agreement, ones_model - ones_tt (goal agree) | within 0.015 at tt | 0.000 | | | model against extracted int1 | CI |
-| decisions against int2 beyond 12 mV (decisions, own) | 0 | 0 | 0 | 0 | extracted int1 | CI |
-| supply current (idd) | at most 560 uA at tt | 262 uA | 249 uA | 280 uA | extracted int1 | CI |
-| int1 settling error, both step signs (settle) | at most 0.1% at ss_cold | | 0.0778%, 0.0304% | | extracted | CI, `signoff/int1.toml` |
-| offset after the trim search, 20 samples a corner (offset_trimmed) | within 1 mV | -0.34 to 0.20 mV | -0.29 to 0.29 mV | -0.33 to 0.29 mV | model and logic, schematic mismatch runs | CI |
-| offset before the search, 20 samples a corner (offset_untrimmed) | reported, within 16 mV | -0.79 to 0.52 mV | -0.80 to 0.53 mV | -0.79 to 0.51 mV | schematic | CI |
-| calibration bench, failures and unknown outputs (cal_bench, cal_reset) | 0 and 0 at tt | 0, 0 | | | logic around the model | CI |
-| routed violations of the calibration logic (cal_route) | 0 | 0 | | | routed, sky130hd | CI |
-| calibration logic setup slack, slow and fast Liberty (cal_setup_slow, _fast) | at least 0 | 19.419 ns, 19.680 ns | | | routed, 5% derate | CI |
-| calibration logic hold slack, slow and fast Liberty (cal_hold_slow, _fast) | at least 0 | 0.716 ns, 0.154 ns | | | routed, 5% derate | CI |
-| ota1 phase margin, phase 1 and 2 (pm_ota1) | at least 55 deg | 73.2, 83.6 | 75.0, 87.2 | 71.7, 80.6 | schematic | CI |
-| ota1 common-mode margin (pm_cm1) | at least 50 deg | 96.3, 95.8 | 95.0, 95.3 | 98.4, 97.9 | schematic | CI |
-| ota2 phase margin, phase 1 and 2 (pm_ota2) | at least 55 deg | 68.1, 82.0 | 70.0, 85.6 | 66.5, 79.3 | schematic | CI |
-| ota2 common-mode margin (pm_cm2) | at least 50 deg | 96.6, 96.8 | 94.4, 94.9 | 101.7, 102.2 | schematic | CI |
-| quantizer decision, +1 mV and -1 mV (tdecide) | at most 4 ns at ss_cold | | 0.955 ns, 0.955 ns | | schematic | CI |
-| quantizer offset sigma, 30 samples (qoffset_stretch) | stretch, at most 8 mV | 3.72 mV |  |  | schematic | CI |
-| lead over a plain strong-arm, 1 mV and 10 uV (quant_vs_plain_1mv, _10uv, own) | at least 0 at ss_cold | | 0.058 ns, 0.230 ns | | schematic | CI |
-| ota1 thermal noise at the input (ota1_thermal, own) | at most 8 uV | 6.06 uV | 5.48 uV | 6.81 uV | schematic, estimate from .noise | CI |
-| ota1 flicker noise at the input, 10 Hz to 10 kHz (ota1_flicker, own) | at most 8 uV | 6.45 uV | 6.30 uV | 6.74 uV | schematic | CI |
-| int1 offset at the input, 20 samples a corner (int1_offset_range, own) | within 13.4 mV | -0.79 to 0.52 mV | -0.80 to 0.53 mV | -0.79 to 0.51 mV | schematic | CI |
-| trim step, smallest and largest, in LSB (trim_step_min, trim_step_max, own) | 0.5 to 1.5 | 0.9998, 1.0011 | 0.9990, 1.0013 | 0.9993, 1.0003 | schematic | CI |
-| trim at code 32 (trim_zero, own) | within 0.25 mV | 0.0003 mV | 0.0002 mV | 0.0000 mV | schematic | CI |
+<!-- results table: written by scripts/results_table.py -->
+| row | of | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|---|
+| sndr | specification | at least 78 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
+| sndr_stretch | specification | stretch, at least 84 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
+| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.86, 81.29 deg | 66.1, 75.28 deg | schematic | int1_loop |
+| pm_ota2 | specification | at least 55 deg | 68.03, 82.03 deg | 69.97, 85.58 deg | 66.5, 79.28 deg | schematic | int2_loop |
+| pm_cm1 | specification | at least 50 deg | 97.84, 97.05 deg | 96.46, 96.28 deg | 100.4, 99.63 deg | schematic | int1_loop |
+| pm_cm2 | specification | at least 50 deg | 96.6, 96.76 deg | 94.3, 94.88 deg | 101.6, 102.2 deg | schematic | int2_loop |
+| tdecide | specification | at most 4 ns, at ss_cold |  | 0.9542, 0.9547 ns |  | schematic | quant_delay |
+| qoffset_stretch | specification | stretch, at most 8 mV, 30 samples | 3.715 mV |  |  | schematic | quant_offset |
+| ones_tt | specification | 0.725 to 0.775, at tt | 0.7448 |  |  | extracted int1 | dsm_dc |
+| ones | specification | 0.725 to 0.775 | 0.7448 | 0.7552 | 0.75 | extracted int1 | dsm_dc |
+| idd | specification | at most 560 uA, at tt | 275.5 uA |  |  | extracted int1 | dsm_dc |
+| offset_trimmed | specification | -1 to 1 mV, 20 samples | no value in this run |  |  | model and logic | trim |
+| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | no value in this run |  |  | model and logic | trim |
+| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.75 |  |  | model | model |
+| cal_bench | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
+| cal_reset | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
+| cal_route | specification | at most 0, at tt | 0 |  |  | routed logic | cal_flow |
+| cal_setup_slow | specification | at least 0 ns, at tt | 18.74 ns |  |  | routed logic | cal_flow |
+| cal_hold_slow | specification | at least 0 ns, at tt | 0.729 ns |  |  | routed logic | cal_flow |
+| cal_setup_fast | specification | at least 0 ns, at tt | 19.5 ns |  |  | routed logic | cal_flow |
+| cal_hold_fast | specification | at least 0 ns, at tt | 0.156 ns |  |  | routed logic | cal_flow |
+| decisions | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_dc |
+| idd_pd | own | at most 1 uA, at tt | 0.1166 uA |  |  | extracted int1 | dsm_pd_chop |
+| ones_chop | own | 0.725 to 0.775 | 0.75 | 0.75 | 0.7552 | extracted int1 | dsm_pd_chop |
+| decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
+| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | no value in this run |  |  | none | int1_offset |
+| ota1_thermal | own | at most 8 uV | 5.932 uV | 5.382 uV | 6.639 uV | schematic | ota1_noise |
+| ota1_flicker | own | at most 8 uV | 6.367 uV | 6.23 uV | 6.654 uV | schematic | ota1_noise |
+| bootsw_over | own | at most 0.5 ns | 0 ns | 0 ns | 0 to 0.45 ns (7 values) | schematic | bootsw_stress |
+| quant_vs_plain_1mv | own | at least 0 ns, at ss_cold |  | 0.05769 ns |  | schematic | quant_compare |
+| quant_vs_plain_10uv | own | at least 0 ns, at ss_cold |  | 0.2298 ns |  | schematic | quant_compare |
+| trim_step_min | own | at least 0.5 LSB | 0.9996 LSB | 0.9996 LSB | 0.999 LSB | schematic | trim_array |
+| trim_step_max | own | at most 1.5 LSB | 1.001 LSB | 1 LSB | 1 LSB | schematic | trim_array |
+| trim_zero | own | -0.25 to 0.25 mV | 0.0002968 mV | 0.0002575 mV | -0.0001582 mV | schematic | trim_array |
+| sndr_goal | own | at least 0 dB | -0.24 dB | 1.05 dB | -0.88 dB | model | model |
+| sndr_chop_goal | own | at least 0 dB | 0.28 dB | 1.15 dB | -0.25 dB | model | model |
+| settle | specification | at most 0.1 %, at ss_cold |  | 0.0179, 0.02268, 0.004764, 0.01285 % |  | extracted int1 | int1_settle |
+| settle_goal | own | at most 0.05 % | 0.003086, 0.1898, 0.002482, 0.0009382 % | 0.0179, 0.02268, 0.004764, 0.01285 % | 0.005804, 1.511, 0.001791, 0.2329 % | extracted int1 | int1_settle |
+| area | own | at most 80000 um2 | 7.891e+04 um2 |  |  | layout of int1 | int1 |
 
-Rows judged at one corner (ones_tt, ones_model, agree, idd, settle, tdecide, the calibration
-rows and the quantizer comparison) show other corners only where the bench printed them. The
-calibration logic's rows are judged once, at tt, because its flow closes its own slow (ss,
-1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. Both setup slacks are set by the
-20 ns bound that the constraints put on the asynchronous reset, not by a clocked path.
+Figures from CI, `.ci/run` on commit b2faade in a fresh clone with an empty HOME, which ended in SIGNOFF OPEN for int1 and SIGNOFF FAIL for dsm. int1_offset stopped on its mismatch sample 15 at ff_hot (a guard since mended, see the failure notes), so int1_offset_range, offset_trimmed and offset_untrimmed have no value in that run, and the planted chopper fault was not counted as caught (also mended).
+<!-- end of results table -->
 
-"CI" is `.ci/run` on commit 83900de in a fresh clone with an empty HOME, which runs the
-measurement's tests and `signoff run` on `signoff/dsm.toml` and `signoff/int1.toml` side by side.
-It ended in SIGNOFF PASS for both in 2694 s (45 minutes) on 8 cores, against an aim of 30 minutes.
-The whole-modulator benches on the extracted int1, three corners side by side, take most of it.
-Every planted fault was caught (see Planted faults). The project's own open items, listed in
-`signoff/pending`, are the 81 dB SNDR goal, the bootsw device stress at ff_hot and two misses at
-crossings of the ranges.
+In that CI run (4,171 s on 8 cores, against an aim of 30 minutes) the longest single runs were
+`dsm_pd_chop` at tt and ss_cold (45 minutes each) and `dsm_dc` at ss_cold (41 minutes), with
+nine whole-circuit and settling runs of 25 to 45 minutes side by side on the 8 cores. int1
+ended in SIGNOFF OPEN with only `settle_goal` open. dsm ended in SIGNOFF FAIL on two items,
+both mended after the run and checked by single-bench runs, not by a second whole CI run:
+`int1_offset` stopped on one mismatch sample at ff_hot on a guard meant for false DC points, and
+the planted chopper fault left `pm_ota1` without a value instead of failing it (failure notes).
+After the mend (the same guard of `ota1_noise`, which the trim bench runs on each sample, too),
+`int1_offset` at ff_hot reads all 20 samples within -0.54 mV to +0.68 mV, the trim bench at
+ff_hot leaves -0.24 mV to +0.24 mV after the search, and under the chopper fault `pm_ota1` reads
+-112.6 degrees at tt (`signoff sim` of each bench). Every other item of dsm passed or
+stands in `signoff/pending`.
 
-The trim array's step is 0.504 mV at tt, 0.543 mV at ss_cold and 0.466 mV at ff_hot,
-and it reaches -16.14 to +15.63 mV, -17.38 to +16.84 mV and -14.92 to +14.45 mV (`trim_array`, schematic, CI).
-int1's offset at the input has a sigma of 0.37 mV at each corner, so the trim range is far wider
-than the offsets that `int1_offset` finds. That bench draws the mismatch of ota1 and bias only;
-switch and capacitor mismatch are not in it.
+## Modes
 
-ota1 draws 165 uA at tt, over its budget of about 150 uA, because its pair runs at 48 uA a side
-to keep the crossover up while a 1.15 pF load holds the noise bandwidth near 35 MHz. The whole
-modulator stays far under the 560 uA limit. At tt and ff_hot the dual strong-arm is still 37 ps
-to 55 ps behind the plain strong-arm (`quant_compare`, schematic), which no row judges; at ss_cold,
-the corner where the plain comparator slows worst, it is ahead.
+### Chopped first integrator
+
+ota1 carries three choppers, driven by the chopper phases C1 and C2 from clkgen. With CHOP low, C1
+stays high and C2 low, so the choppers are closed switches in the signal path. With CHOP high, a
+toggle flip-flop clocked at the start of phase 1 swaps them once a clock period, while ota1 is
+not integrating, so the signal passes the input and folding choppers twice and leaves unchanged,
+and the offset and flicker noise of the input pair, the folding sources and the sinks leave at
+fs/2. Ci1 stays outside every chopper, so int1's charge balance does not change.
+
+| chopper | between | devices (each side, each path) | on-resistance at ss_cold |
+|---|---|---|---|
+| input | int1's summing nodes and the pair's gates | 2 x 30 um low-threshold PMOS, L 0.35 um | about 130 ohm |
+| folding | the folding nodes and the PMOS cascodes' sources | 2 x 20 um low-threshold PMOS, L 0.35 um | about 160 ohm |
+| sink | the NMOS cascodes' sources and the sinks | 2 x 4 um NMOS, L 0.15 um | about 190 ohm |
+
+The choppers cost 8% of ota1's crossover at ss_cold, so the tail now carries 112 uA and each
+folding source 92 uA, and ota1 draws about 184 uA. C1 and C2 are non-overlapping by 0.31 ns at
+tt, 0.47 ns at ss_cold and 0.23 ns at ff_hot, and toggle 0.85 ns after P2 falls at tt
+(`clkgen_check`, schematic, `signoff sim` at each corner). Raise CHOP after the supply is up, or
+hold PD through the ramp, because PD resets the toggle flip-flop and sets its first state.
+
+int2 samples int1's output at the end of phase 1, just after a toggle. `int1_settle` prints that
+sample's distance from a reference copy whose phase 1 is held one period longer
+(`sampled_err_pct`): 0.0036% and 0.0171% with CHOP high at ss_cold on the schematic.
+
+The chopped offset is not judged yet. `int1_chop_offset` reads int1's output drift over 64
+cycles at reltol 1e-6 and resolves a change of 25 uV within 1 uV, but the chopped integrator
+loses about 9e-4 of its output at each toggle, and that leak reads -88 uV to -129 uV on the
+matched circuit. One run takes 20 to 25 minutes. This stands in `signoff/pending` with the drift
+table that waits on it.
+
+### Power-down
+
+With PD high, bias opens the IBIAS pin by a series switch (low-threshold NMOS and PMOS), clamps
+the input diode's gate and clamps VBN and VBNC to VSS and VBP and VBPC to VDD, so every OTA
+branch and both resistor legs are off. clkgen holds both phase chains low, so every switch is
+open and the quantizer stays in reset, DOUT is held low by the output NAND, and the trim
+divider's top switch opens. The calibration logic keeps its code through a power-down and starts
+its search again if PD rises before done. The benches feed IBIAS from a PMOS mirror on the
+measured supply (`benches/ibias_mirror.inc`), as the chip's bias generator would, so `idd` and
+`idd_pd` both count the bias current.
+
+`dsm_pd_chop` runs the whole modulator from the supply ramp with PD high, prints `idd_pd_ua`,
+then drops PD with CHOP high and a +300 mV input and counts the ones over cycles 65 to 256 after
+PD falls, with `against_int2` and the supply current in chop mode. In CI (commit b2faade, joined
+extraction of int1) it read 0.117 uA, 0.059 uA and 8.17 uA with PD high at tt, ss_cold and
+ff_hot, then ones densities of 0.750, 0.750 and 0.755 with no decision against int2, and
+278.3 uA at tt in chop mode, 2.8 uA over `dsm_dc` with CHOP low. At ff_hot the power-down
+current is leakage, most of it in clkgen's wide drivers and the quantizer (a per-block split on
+the schematic gave 5.4 uA and 2.3 uA).
 
 ## Layout
 
-int1 (ota1, its switches and bootstrapped switches, Cs1 and Ci1) is drawn by `layout/int1.py`,
-which reads the int1, ota1 and bootsw schematics and places every device by a placement table.
-`make layout` writes `build/gds/int1.gds`, and `make layout-png` renews `doc/int1_layout.png`.
+int1 (ota1 with its choppers, its switches and bootstrapped switches, Cs1 and Ci1) is drawn by
+`layout/int1.py`, which reads the int1, ota1 and bootsw schematics and places every device by a
+placement table. `make layout` writes `build/gds/int1.gds`, `make extracted` extracts it and
+joins the fingers, and `make layout-png` renews `doc/int1_layout.png`.
 
-- The device rows are centred on one axis, with each P-side device mirrored by its N partner.
-  The input pair is common-centroid over two rows (ABBA over BAAB), and the sources, sinks and
-  cascodes are interdigitated, with dummy fingers at the ends of every matched run. Every finger
-  is one schematic unit, because bias and ota1 mirror 2 um units.
-- Cs1 and Ci1 of both halves share one array of 40 unit MIM caps of 0.5 pF, common-centroid in
-  two halves mirrored about the array's centre, inside a ring of 32 dummy units tied to VSS.
-- Each row's nets run in met2 tracks to met4 spines on the right, which carry the ports. The
-  capacitor array feeds the spines through met3 buses above and below it.
+- The device rows are centred on one axis, with each P-side device mirrored by its N partner,
+  and the capacitor array sits below them. The input pair is common-centroid, and the sources,
+  sinks and cascodes are interdigitated. The tail rows have no end dummies, to fit its 56
+  fingers in the width.
+- The input chopper sits in the row below the input pair, the folding chopper is split around
+  the PMOS cascodes next to the folding sources, and the sink chopper around the NMOS cascodes
+  next to the sinks, each pattern mirror-symmetric.
+- Cs1 and Ci1 of both halves share one common-centroid array of 0.5 pF unit MIM caps in a ring
+  of dummy units tied to VSS. The MIM array does not sit over devices, because the kit's capm.10
+  forbids a MIM edge over diffusion, poly, li or met1.
+- Each bootstrapped switch has short local spines beside its own rows, so its boosted nodes
+  carry 22 fF to 42 fF.
+- The CMFB spine runs between VSS and VDD, away from the bottom plates.
 
 | figure | value | run |
 |---|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 errors | CI, `signoff/int1.toml` |
-| LVS, Magic and netgen | match | CI, `signoff/int1.toml` |
-| area | 290,419 um2 (528.6 um x 549.4 um) | CI, `signoff/int1.toml` |
-| planted layout fault (`tests/faults/int1_cap_assignment.patch`) | caught by LVS | CI, `signoff/int1.toml` |
+| area | 78,913 um2 (232.4 um x 339.6 um) | `signoff run signoff/int1.toml`, row `area` |
+| wiring on SUMP and SUMN, not counting their coupling to their own outputs | 135.7 fF and 138.1 fF | C lines of `build/extracted/int1.spice`, summed |
+| coupling of each summing node to its own output (adds to Ci1) | 434 fF and 440 fF | as above |
+| wiring on OUTP and OUTN | 382 fF and 395 fF (100 fF across the outputs) | as above |
+| DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen) | 0 errors, match | `signoff run signoff/int1.toml` |
+| planted layout fault (`tests/faults/int1_cap_assignment.patch`) | caught by LVS | `signoff run signoff/int1.toml` |
 
-The extracted int1 settles to 0.0778%, 0.0304% at ss_cold against 0.002% to 0.005% for the schematic
-(`signoff sim signoff/int1.toml int1_settle --corner ss_cold --schematic`), so the drawn wiring
-takes most of the margin. The phase-margin rows stay on the schematic ota1, as the specification
-asks.
+The old drawing was 528.6 um x 549.4 um with about 340 fF on each summing node.
+
+### Joined fingers
+
+Magic writes every finger of a device as its own instance, 590 in int1, while the schematic
+writes each device once with m=N. `scripts/merge_fingers.py` joins the fingers that share all
+their nets and their size into one instance with m=N and mult=N (105 instances), which is the
+same circuit in a capacitance-only extraction and draws mismatch for the whole area. signoff
+matches the joined netlist against the schematic before any bench simulates it, and every
+capacitor of Magic's extraction stays. `signoff extract signoff/int1.toml int1 -D int1_extracted=`
+gives Magic's netlist as written.
+
+The two netlists gave the same `dsm_dc` figures on the previous circuit (see Run time), but they
+do not agree on `int1_settle`'s slow tail. With CHOP low, the joined netlist reads 0.0179% and
+0.0227% at ss_cold against 0.0161% and 0.0210% for Magic's, and 1.511% against 0.129% for the
+negative step at ff_hot (CI against a `signoff sim` run on Magic's netlist of the same layout).
+At ss_cold, where the specification judges settling, the joined netlist is the more pessimistic.
+The cause is not found, and it stands in `signoff/pending` with the settling goal.
+
+## Run time
+
+CI runs every configuration side by side, so its longest single run sets its time. `dsm_dc` at
+tt on the old int1 layout, one run each on a machine loaded with six to eight other runs:
+
+| int1 netlist, transient step limit | run time | ones | against_int2 | idd |
+|---|---|---|---|---|
+| Magic's extraction as written (466 instances), 1 ns | 48.9 min | 0.750 | 0 | 262.29 uA |
+| fingers joined (85 instances), 1 ns | 19.6 min | 0.750 | 0 | 262.29 uA |
+| fingers joined, 10 ns | 14.4 min | 0.750 | 0 | 262.26 uA |
+
+The extraction's instance count, not the step limit, was most of the cost. The whole-circuit
+benches (`dsm_dc`, `dsm_pd_chop`, `dsm_overload`) now run the joined extraction with a 10 ns step
+limit at reltol 1e-4, with `against_int2` at zero as the proof that every decision still follows
+int2.
+
+The circuit with the choppers and the power-down is slower with the same settings: `dsm_dc` at tt
+took 29.8 minutes and `dsm_pd_chop` at tt 43.1 minutes (`signoff sim`, machine shared with other
+runs), over the 25 minutes aimed at. The first microsecond of the supply ramp alone takes about
+290 time points, each costlier than on the previous circuit. The cause is not found yet, and
+the item stands in `signoff/pending`.
 
 ## Crossings
 
@@ -120,7 +226,14 @@ asks.
 specification's ranges cross (slow and cold, fast and hot at 1.62 V, slow and hot, passives
 against transistors, and sf and fs for the latches and the clock logic), and the whole modulator
 at 0.8 of full scale and from an overload. It writes `doc/crossings.md` with each figure, its
-corner and the command. The run recorded there found every block working at every crossing. It missed rows in three places, each listed in `signoff/pending`: the extracted int1 settles to 0.106% at ss_hot and 0.108% at ss_rc_low against 0.1%, the dual strong-arm trails the plain one at the hot, fast and fs crossings, and bootsw's device voltage reaches 2.1 V at 1.98 V and 85 C. The modulator converts 0.8 of full scale to a ones density of 0.901 at ss_cold and 0.901 at ff_hot (0.9 ideal, no decision against int2), and after 64 cycles at full scale its density over the first 64 cycles back at +300 mV is already 0.75 (`dsm_overload` at tt, on the layout before the boost-cap change).
+corner and the command. The run recorded there was made on commit e674f9a, before the
+choppers, the power-down and the compact int1, and has not been made again on this circuit (it
+stands in `signoff/pending`). On that circuit it found every block working at every crossing and
+missed rows in three places: the old extracted int1 settled to 0.106% at ss_hot and 0.108% at
+ss_rc_low against 0.1%, the dual strong-arm trailed the plain one at the hot, fast and fs
+crossings, and bootsw's device voltage reached 2.1 V at 1.98 V and 85 C. The bootsw stress is
+mended (`bootsw_over`, CI), and its bench reads at most 0.45 ns an edge over 1.98 V at ff_hot
+and ff_rc_high (`signoff sim benches/crossings.toml bootsw_stress`).
 
 ## Ports
 
@@ -133,6 +246,8 @@ corner and the command. The run recorded there found every block working at ever
 | IBIAS | input | 10 uA bias current, pushed in |
 | CLK | input | 2.56 MHz sampling clock |
 | SHORT | input | high shorts the sampled input for the offset search |
+| CHOP | input, static | high chops ota1 at fs/2 |
+| PD | input, static | high powers the modulator down: bias, OTAs, quantizer and clocks off, DOUT low |
 | TRIM5 to TRIM0 | input | trim code, 32 is zero, (code - 32) x 0.5 mV at the input |
 | DOUT | output | bit stream, valid on the falling edge of CLK |
 
@@ -140,14 +255,15 @@ corner and the command. The run recorded there found every block working at ever
 
 | block | file | function |
 |---|---|---|
-| bias | `circuits/bias.spice` | bias voltages for both OTAs from IBIAS |
-| ota1, ota2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded-cascode OTAs with switched-capacitor common-mode feedback, typed out by `scripts/ota.py` |
+| bias | `circuits/bias.spice` | bias voltages for both OTAs from IBIAS, the IBIAS switch and the clamps of power-down |
+| ota1, ota2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded-cascode OTAs with switched-capacitor common-mode feedback, ota1 with its three choppers, typed out by `scripts/ota.py` |
 | bootsw | `circuits/bootsw.spice` | bootstrapped NMOS switch |
 | quant | `circuits/quant.spice` | dual strong-arm comparator with a NOR output latch |
-| clkgen | `circuits/clkgen.spice` | non-overlapping phases, early phases, comparator clock and gated switch controls |
-| trimdac | `circuits/trimdac.spice` | 6-bit trim array on Cs1's top plates, typed out by `scripts/trimdac.py` |
+| clkgen | `circuits/clkgen.spice` | non-overlapping phases, early phases, comparator clock, gated switch controls, chopper phases and power-down |
+| trimdac | `circuits/trimdac.spice` | 6-bit trim array on Cs1's top plates with the divider's power-down switch, typed out by `scripts/trimdac.py` |
 | int1, int2 | `circuits/int1.spice`, `circuits/int2.spice` | integrators around ota1 and ota2 |
 | int1 layout | `layout/int1.py` | draws int1 from its schematic into `build/gds/int1.gds` |
+| joined extraction | `scripts/merge_fingers.py` | joins the parallel fingers of int1's extraction (`make extracted`) |
 | dsm | `circuits/dsm.spice` | the modulator |
 | cal | `rtl/cal.sv` | start-up trim search, synthesisable SystemVerilog |
 | model | `model/dsm_model.sv` | real-number model of the loop |
@@ -155,7 +271,8 @@ corner and the command. The run recorded there found every block working at ever
 
 ota1 and bootsw hold devices only, because int1 draws them. int2 and the benches that hold them
 as schematics add their estimated wire loads from outside, by hierarchical node names
-(`xsap.cp`, `xota.foldp`).
+(`xsap.cp`, `xota.foldp`); ota1's are one subcircuit in `benches/ota1_wires.inc`, typed out by
+`scripts/ota.py`.
 
 ## Model
 
@@ -165,7 +282,9 @@ gain. int1 slews and then settles linearly within its window. At the input the m
 sampled noise of Cs1 and the trim array (8kT/Cs1 a sample, as the noise budget takes it, with
 the trim array's charge on Cs1's top plates), ota1's thermal noise as white samples, its flicker
 noise as a sum of eleven seeded first-order sections from 1 Hz to 100 kHz, the input offset and
-the trim of the current code. The quantizer decides on int2's held output plus its offset, and
+the trim of the current code. In chop mode ota1's offset and flicker change sign each period,
+since they sit between the choppers, and a residual offset of the choppers' injection can be
+added. The quantizer decides on int2's held output plus its offset, and
 both outputs are held within 0.7 V differential, the OTAs' designed linear swing.
 
 The `model` bench (`benches/model.py`) takes every parameter from runs at its own corner,
@@ -181,32 +300,39 @@ through signoff's header and netlist:
   estimate from `.noise`);
 - the trim step from the array's bit weights (`benches/trim_weights.sp`).
 
-It then runs a -6 dBFS 1 kHz sine over 131,072 cycles after 1,024 to settle, measures SNDR with
-`measure/spectrum.py`, and runs the `dsm_dc` case (+300 mV, ones over cycles 33 to 224). The
+It then runs a -6 dBFS 1 kHz sine over 131,072 cycles after 1,024 to settle, once with CHOP low
+and once with CHOP high, measures SNDR with `measure/spectrum.py` (`sndr_db`, `sndr_chop_db`),
+and runs the `dsm_dc` case (+300 mV, ones over cycles 33 to 224). The
 quantizer offset is held at 18 mV, three times its design sigma. `make model-sweep` runs the
 model over DC inputs from -1.0 to +1.0 of full scale at the three corners and writes
 `doc/model_sweep.md`.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a1, a2, b2 | 0.2499, 0.2500, 0.1250 | 0.2500, 0.2528, 0.1264 | 0.2499, 0.2473, 0.1236 |
-| Cs1 | 2.100 pF | 2.357 pF | 1.859 pF |
-| ota1, ota2 DC gain | 68.9 dB, 64.6 dB | 69.9 dB, 66.6 dB | 65.3 dB, 60.1 dB |
-| int1 slew rate (differential), time constant | 46.9 V/us, 5.99 ns | 20.1 V/us, 10.51 ns | 62.0 V/us, 5.49 ns |
-| int1 settling window (model), phase 2 | 157.5 ns, 186.4 ns | 158.8 ns, 183.0 ns | 161.6 ns, 187.4 ns |
-| sampled noise, Cs1 and trim array, in band | 12.55 uV | 10.98 uV | 14.44 uV |
-| ota1 thermal, flicker in band | 6.06 uV, 6.45 uV | 5.48 uV, 6.30 uV | 6.81 uV, 6.74 uV |
-| trim step | 0.504 mV | 0.543 mV | 0.466 mV |
-| int1, int2 peak at -6 dBFS (differential) | 0.409 V, 0.174 V | 0.407 V, 0.174 V | 0.407 V, 0.171 V |
-| SNDR | 80.72 dB | 81.10 dB | 80.07 dB |
+| a1, a2, b2 | 0.2523, 0.2500, 0.1250 | 0.2521, 0.2528, 0.1264 | 0.2526, 0.2473, 0.1236 |
+| Cs1 | 2.129 pF | 2.385 pF | 1.887 pF |
+| ota1, ota2 DC gain | 68.9 dB, 64.6 dB | 69.9 dB, 66.5 dB | 65.4 dB, 60.1 dB |
+| int1 slew rate (differential), time constant | 53.0 V/us, 7.09 ns | 23.4 V/us, 9.38 ns | 69.2 V/us, 9.21 ns |
+| int1 settling window (model), phase 2 | 154.7 ns, 186.2 ns | 151.2 ns, 182.8 ns | 166.0 ns, 187.8 ns |
+| sampled noise, Cs1 and trim array, in band (8kT/Cs1 bound) | 12.45 uV | 10.90 uV | 14.31 uV |
+| ota1 thermal (estimate from .noise), flicker in band | 5.93 uV, 6.37 uV | 5.38 uV, 6.23 uV | 6.64 uV, 6.65 uV |
+| trim step | 0.503 mV | 0.542 mV | 0.465 mV |
+| int1, int2 peak at -6 dBFS (differential) | 0.411 V, 0.175 V | 0.413 V, 0.178 V | 0.415 V, 0.176 V |
+| SNDR, CHOP low | 80.76 dB | 82.05 dB | 80.12 dB |
+| SNDR, CHOP high | 81.28 dB | 82.15 dB | 80.75 dB |
 
-All from the `model` bench in CI. The largest step in normal operation, 0.225 V, stays within
-int1's linear range (slew rate times time constant, 0.21 V to 0.34 V), so its settling leaves a
-gain error only. The sampled-noise line counts 8kT/Cs1 a sample, as the noise budget does;
-the two phases of a differential integrator give 4kT/Cs1 in the usual analysis, so the model's
-SNDR is a low estimate. The sweep keeps the ones density within 0.0003 of the ideal from -0.95
-to +0.95 of full scale at every corner, and int2 reaches the model's 0.7 V limit only at 0.95
-of full scale and beyond (`doc/model_sweep.md`).
+All from `signoff sim signoff/dsm.toml model` on this circuit, with the fingers of the
+extracted int1 joined, the run that CI repeats. a1 includes the extraction's wiring across the
+plates of Cs1 and of Ci1. The largest step in normal operation,
+0.225 V, stays near int1's linear range (slew rate times time constant, 0.22 V to 0.64 V), so
+its settling leaves mostly a gain error. The sampled-noise line still counts 8kT/Cs1 a sample,
+as the noise budget does; the two phases of a differential integrator give about 4kT/Cs1 in the
+usual analysis, so the model's SNDR is a low estimate, and the `.noise` estimate of each phase
+is not built yet (`signoff/pending`). Chopping moves ota1's flicker out of the band and gains
+0.1 dB to 0.6 dB. The sweep of the previous circuit kept the ones density within 0.0003 of the
+ideal from -0.95 to +0.95 of full scale at every corner, and int2 reached the model's 0.7 V
+limit only at 0.95 of full scale and beyond (`doc/model_sweep.md`, not run again on this
+circuit).
 
 ## Calibration
 
@@ -217,13 +343,16 @@ and keeps the bit while the count is below 4,096. A seventh count at the found c
 rounds the result, and the code whose count lies nearer 4,096 is kept. When no bit was kept,
 code 1 was already counted in the sixth step, so the seventh count is made at code 0. cal then
 drops SHORT, holds TRIM and raises done. Every register moves on the falling edge of CLK, while
-DOUT holds its decision.
+DOUT holds its decision. PD reaches the logic through a two-flop synchronizer. If PD rises
+before done, the search starts again once PD falls; after done, the code is kept through any
+power-down.
 
 | port | direction | function |
 |---|---|---|
 | clk | input | the modulator's CLK |
 | rst_n | input | asynchronous reset, active low |
 | dout | input | DOUT, sampled on the falling edge of clk |
+| pd | input | the modulator's PD |
 | trim[5:0] | output | TRIM5 to TRIM0, 32 (zero trim) in reset |
 | short | output | SHORT, high from reset until done |
 | done | output | high once the code is held |
@@ -241,7 +370,9 @@ about 0.5 mV is 3.4 counts.
 The `cal_sim` bench (`benches/cal_sim.sv`, run by `make cal-sim`) searches around the model with
 noise on, with an ideal trim table and with unequal bit weights: offsets a quarter step either
 side of half-step points at both range ends and mid-range, beyond both ends, at zero, a reset in
-the middle of a count, and a reset from time zero that counts any unknown output. Each search is
+the middle of a count, a power-down in the middle of a count and in the rounding step (the search
+starts again), a power-down after done (the code is kept), and a reset from time zero that
+counts any unknown output. Each search is
 checked against its own counts of DOUT, against the nearest code of the table, and for the
 sequence of SHORT, done and TRIM. Where the two candidate counts of the rounding step tie, either
 code is accepted, because one count can err by about one count from the integrators' states at
@@ -273,12 +404,13 @@ file, a record shorter than `--length`, any other character, and a record with n
 Each fault is a patch that signoff applies to a copy of the project; its first lines say that it
 is a deliberate test bug.
 
-| patch | slip | caught by (CI) |
+| patch | slip | caught by |
 |---|---|---|
 | `tests/faults/quant_latch_length.patch` | second latch's PMOS pair 3.5 um long instead of 0.35 um | `tdecide`, 5.80 ns at ss_cold |
 | `tests/faults/int1_cap_assignment.patch` | a typo in the layout's capacitor table gives Cs1P two units and Cs1N six | LVS of int1 (Cs1 areas differ) |
 | `tests/faults/int2_cs2b_size.patch` | int2's Cs2b drawn at half its area | `sndr` on the model, 72.71 dB to 74.33 dB |
 | `tests/faults/cal_rounding_count.patch` | the rounding step compares with the sixth step's count instead of the kept code's | `cal_bench`, 10 failures |
+| `tests/faults/ota1_chopper_crossover.patch` | the folding chopper's cross-over pair copied from the straight pair, so ota1 inverts with C2 high | `pm_ota1`: `int1_loop` stops on the loop's sign |
 
 ## Use
 
@@ -291,6 +423,7 @@ with its reason.
 ```
 make            # the whole modulator at tt: ones density and supply current
 make layout     # draws int1 into build/gds/int1.gds
+make extracted  # extracts int1 and joins its fingers into build/extracted/int1_merged.spice
 make test       # signoff run on every configuration in signoff/, side by side
 make crossings  # block benches at the crossings of the ranges, written to doc/crossings.md
 make switches   # switch on-resistance at each corner, written to doc/switches.md
@@ -300,6 +433,7 @@ make cal-sim    # the calibration logic's self-checking bench around the model
 make flow       # the calibration logic through the OpenROAD flow into build/flow
 make test-measure # the spectrum measurement's tests
 make datasheet  # the datasheet's plots from the last sign-off run (installs matplotlib)
+make results RESULTS_RUN="..."  # the results table of README and datasheet from the last sign-off runs
 ```
 
 `make CORNER=ss_cold` runs the modulator at another corner. Benches run by name while
@@ -307,8 +441,10 @@ designing, for example `signoff sim signoff/dsm.toml clkgen_check --corner ss_co
 non-overlap and early-phase lead), `signoff sim signoff/dsm.toml trim_array --corner tt` (all 64
 trim codes in about 70 s) or `signoff sim signoff/dsm.toml quant_compare --corner tt --at vin=30u`
 (both comparators at another input). `int1_offset` is one deck for one mismatch sample, so a
-trim search can call it. The whole-modulator benches run at `reltol=1e-4`, without which a
-quarter of the quantizer's decisions went against int2's output. CI runs `.ci/run`, which
+trim search can call it. `signoff sim signoff/dsm.toml int1_chop_offset --corner tt --at
+known=25e-6` reads a known input difference in chop mode, and `dsm_pd_chop` runs the
+power-down and chop modes on the whole circuit. The whole-modulator benches run at
+`reltol=1e-4`, without which a quarter of the quantizer's decisions went against int2's output. CI runs `.ci/run`, which
 installs what it needs, draws the layout, runs `make test` and prints the pending list.
 
 ## Documents

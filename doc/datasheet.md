@@ -5,7 +5,8 @@ for bridge and thermopile channels. It samples at 2.56 MHz with an oversampling 
 its signal band is 10 kHz, and a 6-bit capacitor trim array, set by a start-up search in logic,
 cancels the offset of its first integrator. The quantizer is a dual strong-arm comparator with a
 NOR output latch. Every analog block is a transistor-level subcircuit on the SKY130 kit, and the
-first integrator is drawn.
+first integrator is drawn. The first integrator can be chopped at fs/2 (CHOP), and the whole
+modulator can be powered down to a leakage current (PD).
 
 ## Operating conditions
 
@@ -34,54 +35,109 @@ Full scale is the 0.6 V differential reference, so an input of x volts gives a o
 | IBIAS | input | bias current, pushed in |
 | CLK | input | sampling clock, phase 1 while high, phase 2 while low |
 | SHORT | input | high shorts the sampled input, for the offset search |
+| CHOP | input, static | high chops the first integrator's OTA at fs/2 |
+| PD | input, static | high powers the modulator down, DOUT low |
 | TRIM5 to TRIM0 | input | trim code, 32 is zero |
 | DOUT | output | bit stream, valid on the falling edge of CLK |
 
 The calibration logic (`rtl/cal.sv`) drives SHORT and TRIM from DOUT and CLK. Its ports are
-clk, rst_n, dout, trim[5:0], short and done.
+clk, rst_n, dout, pd, trim[5:0], short and done. It keeps its code through a power-down, and
+starts its search again if PD rises before done.
 
 ## Performance
 
-Every row of the specification at each corner, with the view that gave it. "Model" is the
-real-number loop model with its parameters from block runs at that corner, "schematic" the block
-netlists with estimated wire loads, and "extracted" int1 as drawn and extracted (capacitance
-only) with every other block as a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Every figure comes from CI,
-`.ci/run` on commit 83900de, which ran `signoff run` on `signoff/dsm.toml` and
-`signoff/int1.toml` and ended in SIGNOFF PASS for both.
+Every row at each corner, with the view that gave it and its bench. "Model" is the real-number
+loop model with its parameters from block runs at that corner, "schematic" the block netlists
+with estimated wire loads, and "extracted int1" the drawn int1 extracted by Magic (capacitance
+only, parallel fingers joined) with every other block as a schematic. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V,
+85 C, low). Rows marked "own" are the project's beyond the specification.
 
-| row | limit | tt | ss_cold | ff_hot | view |
-|---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz, 10 kHz band (sndr) | at least 78 dB | 80.72 dB | 81.10 dB | 80.07 dB | model, extracted int1 |
-| SNDR stretch (sndr_stretch) | stretch, 84 dB | 80.72 dB | 81.10 dB | 80.07 dB | model, missed |
-| ones density, +300 mV (ones_tt, ones) | 0.725 to 0.775 | 0.750 | 0.750 | 0.745 | extracted int1 |
-| supply current (idd) | at most 560 uA at tt | 262 uA | 249 uA | 280 uA | extracted int1 |
-| int1 settling error, both signs (settle) | at most 0.1% at ss_cold | | 0.078%, 0.030% | | extracted |
-| ota1 phase margin, phase 1 and 2 (pm_ota1) | at least 55 deg | 73.2, 83.6 | 75.0, 87.2 | 71.7, 80.6 | schematic |
-| ota2 phase margin, phase 1 and 2 (pm_ota2) | at least 55 deg | 68.1, 82.0 | 70.0, 85.6 | 66.5, 79.3 | schematic |
-| ota1 common-mode margin (pm_cm1) | at least 50 deg | 96.3, 95.8 | 95.0, 95.3 | 98.4, 97.9 | schematic |
-| ota2 common-mode margin (pm_cm2) | at least 50 deg | 96.6, 96.8 | 94.4, 94.9 | 101.7, 102.2 | schematic |
-| quantizer decision, 1 mV (tdecide) | at most 4 ns at ss_cold | | 0.955 ns | | schematic |
-| quantizer offset sigma, 30 samples (qoffset_stretch) | stretch, 8 mV | 3.72 mV | | | schematic |
-| offset after trim, 20 samples (offset_trimmed) | within 1 mV | -0.34 to 0.20 mV | -0.29 to 0.29 mV | -0.33 to 0.29 mV | model and logic, schematic mismatch |
-| offset before trim, 20 samples (offset_untrimmed) | reported | -0.79 to 0.52 mV | -0.80 to 0.53 mV | -0.79 to 0.51 mV | schematic |
-| model ones density, +300 mV (ones_model) | 0.725 to 0.775 at tt | 0.750 | 0.750 | 0.745 | model |
-| model against transistors (goal agree) | within 0.015 at tt | 0.000 | | | model, extracted int1 |
-| calibration bench failures (cal_bench) | 0 at tt | 0 | | | logic |
-| unknown outputs after reset (cal_reset) | 0 at tt | 0 | | | logic |
-| routed violations (cal_route) | 0 at tt | 0 | | | routed logic |
-| setup slack, slow and fast (cal_setup_slow, cal_setup_fast) | at least 0 | 19.419 ns, 19.680 ns | | | routed logic, 5% derate |
-| hold slack, slow and fast (cal_hold_slow, cal_hold_fast) | at least 0 | 0.716 ns, 0.154 ns | | | routed logic, 5% derate |
+<!-- results table: written by scripts/results_table.py -->
+| row | of | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|---|
+| sndr | specification | at least 78 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
+| sndr_stretch | specification | stretch, at least 84 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
+| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.86, 81.29 deg | 66.1, 75.28 deg | schematic | int1_loop |
+| pm_ota2 | specification | at least 55 deg | 68.03, 82.03 deg | 69.97, 85.58 deg | 66.5, 79.28 deg | schematic | int2_loop |
+| pm_cm1 | specification | at least 50 deg | 97.84, 97.05 deg | 96.46, 96.28 deg | 100.4, 99.63 deg | schematic | int1_loop |
+| pm_cm2 | specification | at least 50 deg | 96.6, 96.76 deg | 94.3, 94.88 deg | 101.6, 102.2 deg | schematic | int2_loop |
+| tdecide | specification | at most 4 ns, at ss_cold |  | 0.9542, 0.9547 ns |  | schematic | quant_delay |
+| qoffset_stretch | specification | stretch, at most 8 mV, 30 samples | 3.715 mV |  |  | schematic | quant_offset |
+| ones_tt | specification | 0.725 to 0.775, at tt | 0.7448 |  |  | extracted int1 | dsm_dc |
+| ones | specification | 0.725 to 0.775 | 0.7448 | 0.7552 | 0.75 | extracted int1 | dsm_dc |
+| idd | specification | at most 560 uA, at tt | 275.5 uA |  |  | extracted int1 | dsm_dc |
+| offset_trimmed | specification | -1 to 1 mV, 20 samples | no value in this run |  |  | model and logic | trim |
+| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | no value in this run |  |  | model and logic | trim |
+| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.75 |  |  | model | model |
+| cal_bench | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
+| cal_reset | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
+| cal_route | specification | at most 0, at tt | 0 |  |  | routed logic | cal_flow |
+| cal_setup_slow | specification | at least 0 ns, at tt | 18.74 ns |  |  | routed logic | cal_flow |
+| cal_hold_slow | specification | at least 0 ns, at tt | 0.729 ns |  |  | routed logic | cal_flow |
+| cal_setup_fast | specification | at least 0 ns, at tt | 19.5 ns |  |  | routed logic | cal_flow |
+| cal_hold_fast | specification | at least 0 ns, at tt | 0.156 ns |  |  | routed logic | cal_flow |
+| decisions | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_dc |
+| idd_pd | own | at most 1 uA, at tt | 0.1166 uA |  |  | extracted int1 | dsm_pd_chop |
+| ones_chop | own | 0.725 to 0.775 | 0.75 | 0.75 | 0.7552 | extracted int1 | dsm_pd_chop |
+| decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
+| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | no value in this run |  |  | none | int1_offset |
+| ota1_thermal | own | at most 8 uV | 5.932 uV | 5.382 uV | 6.639 uV | schematic | ota1_noise |
+| ota1_flicker | own | at most 8 uV | 6.367 uV | 6.23 uV | 6.654 uV | schematic | ota1_noise |
+| bootsw_over | own | at most 0.5 ns | 0 ns | 0 ns | 0 to 0.45 ns (7 values) | schematic | bootsw_stress |
+| quant_vs_plain_1mv | own | at least 0 ns, at ss_cold |  | 0.05769 ns |  | schematic | quant_compare |
+| quant_vs_plain_10uv | own | at least 0 ns, at ss_cold |  | 0.2298 ns |  | schematic | quant_compare |
+| trim_step_min | own | at least 0.5 LSB | 0.9996 LSB | 0.9996 LSB | 0.999 LSB | schematic | trim_array |
+| trim_step_max | own | at most 1.5 LSB | 1.001 LSB | 1 LSB | 1 LSB | schematic | trim_array |
+| trim_zero | own | -0.25 to 0.25 mV | 0.0002968 mV | 0.0002575 mV | -0.0001582 mV | schematic | trim_array |
+| sndr_goal | own | at least 0 dB | -0.24 dB | 1.05 dB | -0.88 dB | model | model |
+| sndr_chop_goal | own | at least 0 dB | 0.28 dB | 1.15 dB | -0.25 dB | model | model |
+| settle | specification | at most 0.1 %, at ss_cold |  | 0.0179, 0.02268, 0.004764, 0.01285 % |  | extracted int1 | int1_settle |
+| settle_goal | own | at most 0.05 % | 0.003086, 0.1898, 0.002482, 0.0009382 % | 0.0179, 0.02268, 0.004764, 0.01285 % | 0.005804, 1.511, 0.001791, 0.2329 % | extracted int1 | int1_settle |
+| area | own | at most 80000 um2 | 7.891e+04 um2 |  |  | layout of int1 | int1 |
 
-The drawn int1 is 528.6 um by 549.4 um (290,419 um2), clean in KLayout's and Magic's DRC and
-matched by Magic and netgen (CI). The calibration logic's slow and fast corners are the kit's
-sky130hd Liberty at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C, the nearest it has to the supply
-range. The routed logic holds 600 cells, 75 of them flip-flops, and 184 taps in a 15,400 um2
-die (`cal_flow` in CI).
+Figures from CI, `.ci/run` on commit b2faade in a fresh clone with an empty HOME, which ended in SIGNOFF OPEN for int1 and SIGNOFF FAIL for dsm. int1_offset stopped on its mismatch sample 15 at ff_hot (a guard since mended, see the failure notes), so int1_offset_range, offset_trimmed and offset_untrimmed have no value in that run, and the planted chopper fault was not counted as caught (also mended).
+<!-- end of results table -->
 
-The project aims at 81 dB at the worst corner, 3 dB over the limit. The model misses that by
-0.28 dB at tt and 0.93 dB at ff_hot, where the sampled noise of the smaller capacitors is
-largest, and meets it by 0.10 dB at ss_cold.
+The offset rows of the trim search have no value in that run, because `int1_offset` stopped on
+one sample at ff_hot on a guard that has since been mended; `signoff sim` of the trim bench on
+the same circuit read an offset after trim of -0.42 mV to +0.23 mV over 20 samples at tt.
+
+## Modes
+
+### Chopped first integrator
+
+CHOP high chops the first integrator's OTA at fs/2. Three choppers (at the input pair's gates,
+at the folding nodes and at the sinks) swap once a clock period at the start of phase 1, while
+the OTA is not integrating, so the offset and flicker noise of every device that carries signal
+current leave the band. CHOP low leaves the choppers closed in their straight state. Settling
+and phase margin are judged in both states (performance table, rows settle, settle_goal,
+pm_ota1 and pm_cm1). The chopped modulator converts a +300 mV input to a ones density of
+0.750 at tt, 0.750 at ss_cold and 0.755 at ff_hot after a power-down (dsm_pd_chop in CI, commit b2faade). In the model, chopping gains 0.1 dB to 0.6 dB of SNDR
+(sndr_chop_goal).
+
+The chopped offset is not specified yet. The offset bench resolves a change of 25 uV within
+1 uV, but the chopped integrator loses about 9e-4 of its output at each toggle, and that leak
+still reads as -88 uV to -129 uV on the matched circuit. The drift table waits on that bench.
+
+### Power-down
+
+PD high opens the IBIAS pin, clamps every bias line to its rail, holds both clock phases and
+the comparator clock low, opens the trim divider and holds DOUT low. The calibration logic keeps
+its trim code.
+
+| quantity | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| supply current with PD high, bias current counted | 0.117 uA | 0.059 uA | 8.175 uA | extracted int1 |
+| supply current with CHOP high, after PD falls | 278.3 uA | 263.4 uA | 299.9 uA | extracted int1 |
+| ones density over cycles 65 to 256 after PD falls, +300 mV, CHOP high | 0.750 | 0.750 | 0.755 | extracted int1 |
+
+When PD falls, the bias and the common-mode loops settle within 64 cycles: the ones density
+counted from cycle 65 is within the row's 0.025 of 0.75, and no decision goes against int2
+(dsm_pd_chop in CI, commit b2faade). CHOP high costs 2.8 uA at tt (278.3 uA against the 275.5 uA
+of `dsm_dc` with CHOP low). With PD high at ff_hot the supply current is leakage, most of it in the clock
+generator's wide drivers and the quantizer (a per-block split on the schematic gave 5.4 uA and
+2.3 uA).
 
 ## Calibration sequence
 
@@ -97,15 +153,19 @@ edge of CLK, where the logic samples it, and every register of the logic moves o
 
 ![Trim search of one sample](trim_search.png)
 
-The search of the first mismatch sample at tt (trim bench, CI): int1's offset of +0.042 mV ends
+The search of the first mismatch sample at tt (trim bench, CI of commit 83900de): int1's offset of +0.042 mV ends
 at code 32 with +0.111 mV left, since code 31 would leave -0.40 mV.
 
 ## Signal
 
+The plots of this section and the trim search above were made by `make datasheet` from the CI
+run of commit 83900de, before the choppers, the power-down and the compact int1, and have not
+been made again. The model's figures of this circuit are in the performance table.
+
 ![Model output spectrum at ff_hot](model_spectrum.png)
 
 The model's output spectrum for a -6 dBFS 1 kHz sine at ff_hot, the corner with the lowest SNDR
-(80.07 dB over 131,072 cycles, model bench in CI). The noise rises at 40 dB a decade above the
+(80.07 dB over 131,072 cycles in that run; 80.12 dB on this circuit). The noise rises at 40 dB a decade above the
 band, as the second-order loop shapes it.
 
 ![Ones density and int2 swing against DC input](ones_vs_input.png)
@@ -124,30 +184,37 @@ leads by 0.04 ns at 10 mV to 0.23 ns at 10 uV. At tt it trails by 0.004 ns to 0.
 
 ![int1 layout](int1_layout.png)
 
-The drawn first integrator: ota1 and its switches in rows on the left, the common-centroid
-array of Cs1 and Ci1 inside its dummy ring on the right (`make layout-png`).
+The drawn first integrator, 232.4 um by 339.6 um (78,913 um2): ota1 with its choppers and the
+switches in rows on one axis above, the common-centroid array of Cs1 and Ci1 inside its dummy
+ring below (`make layout-png`).
 
 ## Held assumptions
 
 - The benches supply the reference (VREFP, VREFN, VCM) from ideal sources through 10 ohm, and the
-  bias current from an ideal 10 uA source. Their noise is not in the model.
+  bias current from a PMOS mirror on the measured supply whose reference leg takes an ideal
+  10 uA. Their noise is not in the model.
 - ngspice has no periodic noise analysis, so ota1's thermal and flicker noise are estimates from
   `.noise` of ota1 in its integrating-phase network, referred to the input through the top-plate
   factor. The sampled noise of Cs1 and the trim array is taken as 8kT/Cs1 a sample, as the noise
-  budget counts it, with the trim array's charge added. The trim divider's own noise is left out.
+  budget counts it, with the trim array's charge added. That bound counts both phases' kT/C
+  twice; a `.noise` estimate of each phase is not built yet. The trim divider's own noise is
+  left out.
 - The model holds the quantizer's offset at 18 mV (three times its design sigma) and each
-  integrator's output within 0.7 V differential. Its quantizer has no noise or metastability.
+  integrator's output within 0.7 V differential. Its quantizer has no noise or metastability. In
+  chop mode it takes ota1's offset and flicker with the sign of the chopper phase and adds no
+  residual offset of the choppers' injection, which is not measured yet, and it leaves out the
+  chopped integrator's leak of about 9e-4 of its output at each toggle.
 - The mismatch runs draw ota1 and bias for int1's offset, and the trim array and its divider for
   the trim weights. Switch and Cs1 mismatch are not drawn.
-- Only int1 is drawn. Its extraction is capacitance only, and every other block is simulated as a
-  schematic with estimated wire loads.
+- Only int1 is drawn. Its extraction is capacitance only, with the parallel fingers of each
+  device joined into one instance, and every other block is simulated as a schematic with
+  estimated wire loads.
 - The calibration logic's timing uses the kit's Liberty nearest the supply range (1.60 V and
   1.95 V, both at -40 C), 30 mV short of the 1.98 V end.
 
 ## Open items
 
-The following stand in `signoff/pending` as the project's own items: the 81 dB goal above, the
-bootstrapped switches' device voltage of up to 2.11 V for 3.2 ns over four cycles at ff_hot,
-int1's extracted settling of 0.106% and 0.108% at two crossings of the corners (ss at 85 C, and
-ss with low passives), and the dual strong-arm trailing the plain one at the hot and fast
-crossings.
+The items that stand in `signoff/pending` are open: the project's 81 dB goal in both chopper
+states, int1's extracted settling goal of 0.05% (missed at tt and ff_hot), the chopped
+offset and its drift table, the `.noise` estimate of the sampled noise, int1's switch network
+as a subcircuit of its own, and a crossings run on this circuit.

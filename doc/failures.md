@@ -182,6 +182,21 @@ named where it was a bench of the project.
 - **Wide met3 notches.** Links 0.6 um wide between the dummy plates left notches that Magic's
   met3.3c flags beside wide metal. The ring's plates are now joined over their whole width.
 
+- **Bootstrap stress set by the bottom-plate release, not the cap.** Shrinking the boost cap
+  alone could not bring bootsw's devices within 0.5 ns an edge above 1.98 V at ff_hot. CN was
+  released on CKB, floated while Z and G drew charge through the cap, dipped below ground and
+  lifted CP above VDD, which put up to 2.09 V on XMU, XMP and XMT. CN is now released by an
+  inverter on X, so it is let go only once G has risen, and the cap is back to 0.27 pF for the
+  compact wiring (22 fF to 42 fF on the boosted nodes against 110 fF to 155 fF before).
+  `bootsw_stress` reads at most 0.45 ns an edge at ff_hot and ff_rc_high.
+- **CMFB spine beside a bottom plate.** In the first compact int1 the CMFB spine ran beside BP,
+  which swings 0.6 V every phase, with 25 fF of coupling. The kick left a slow differential tail,
+  and `int1_settle` read 1.65% at ff_hot with CHOP low against 0.001% on the schematic. The spine
+  now runs between VSS and VDD, and the same run on Magic's netlist reads 0.129%, while CI's run
+  on the netlist with joined fingers reads 1.511% for the same case. Either is over the
+  project's 0.05% goal. The CMFB node couples unequally to the two outputs (19.5 fF and 40.8 fF), which is
+  the next thing to mend.
+
 
 ## Model, calibration and measurement
 
@@ -225,3 +240,44 @@ named where it was a bench of the project.
   -0.375 mV with the ideal table, 2 tied and kept code 32 (0.375 mV left) instead of 33. The
   residue stays within half a step plus the counting resolution, so the logic is kept, and the
   bench accepts either code only where the counts tie.
+- **Step fit across an overshoot.** With the choppers and the larger tail current, the step run
+  of the schematic int1 at tt overshoots by 3% and then settles, so the three points from 8% to
+  1% of the step straddled the overshoot and the fitted ratio came out negative. The fit now
+  starts after the last extremum of the error, where the tail decays monotonically, and spans
+  the same factor of 8.
+
+## Choppers and power-down
+
+- **Choppers cost 8% of crossover.** The input chopper's capacitance on the summing nodes and
+  the folding chopper's resistance in the folding pole took ota1's phase-2 crossover at ss_cold
+  from 19.05 MHz to 17.54 MHz (`int1_loop`, schematic). The tail now carries 112 uA instead of
+  96 uA and each folding source 92 uA instead of 84 uA, which gives 20.2 MHz. ota1 draws
+  about 184 uA.
+- **Inverted loop read as stable.** With the folding chopper's cross-over pair on the wrong
+  phase, ota1 inverts in one chopper state, and `int1_loop` read 250 degrees of margin and
+  passed it. The bench now checks the loop's sign at 1 kHz and stops with an error.
+- **Chopped integrator leaks.** With CHOP high, int1 loses about 9e-4 of its output at every
+  toggle, so its output drift over 64 cycles depends on where the output sits, and
+  `int1_chop_offset` read -129 uV on the matched circuit with no input (-88 uV with a
+  two-window fit). A known +25 uV moved the reading by 24.1 uV, so the run resolves small
+  changes, and the error is the leak. The likely cause is the input pair's gate and Miller
+  charge, shared again between the two summing nodes when the choppers swap; it has not been
+  confirmed. Windows placed symmetrically about zero output should cancel it and are the next
+  step.
+- **Bias input switch dropped 0.33 V.** The power-down switch in series with IBIAS was first a
+  standard NMOS. At ss_cold the input diode sits near 0.76 V, so that NMOS was barely on with
+  its body effect and the pin had to rise to 1.09 V before the PMOS of the pair took over. A
+  low-threshold NMOS cuts the drop to 18 mV at ss_cold and 4 mV at tt, with no change to the
+  power-down current.
+- **Offset bench stopped on a true operating point.** In CI on commit b2faade, `int1_offset`
+  stopped for mismatch sample 15 at ff_hot, whose output common mode sat 22.2 mV off VCM, over
+  the bench's 20 mV guard against a false DC point. With the larger tail and source currents and
+  the choppers' switches, mismatch moves the output common mode that far in a true operating
+  point; a false point sits near a rail. The guard of `int1_offset` and the same guard of
+  `ota1_noise`, which the trim bench runs on each sample, now stop at 50 mV, and all 20 samples
+  at ff_hot read within -0.54 mV to +0.68 mV (`signoff sim ... int1_offset --corner ff_hot`).
+- **Planted chopper fault not counted as caught.** `int1_loop` stopped with an error on an
+  inverted loop, so under the chopper fault `pm_ota1` had no value, and signoff counts a fault as
+  caught only when a row's value goes from pass to fail. An inverted loop is positive feedback,
+  so its margin is now printed 360 degrees down: the fault reads -112.6 degrees at tt, and the
+  circuit as built still reads 67.4 and 78.1 degrees.
