@@ -92,6 +92,19 @@ test-measure:
 crossings: check-env layout extracted
 	$(PYTHON) scripts/crossings.py
 
+# CHOPPED OFFSET
+# 20 mismatch samples at each corner and the known inputs at tt, outside CI.
+.PHONY: chop-offset drift
+JOBS ?= 2
+chop-offset: check-env extracted
+	$(SIGNOFF) sim benches/chop_offset.toml int1_chop_offset -j $(JOBS)
+
+# OFFSET DRIFT
+# A few mismatch samples at -20, 27 and 85 C with CHOP low and high, outside CI.
+DRIFT_SAMPLES ?= 3
+drift: check-env extracted
+	$(PYTHON) scripts/drift.py --extracted --samples $(DRIFT_SAMPLES) --jobs $(JOBS)
+
 # SWITCH RUN
 switches: check-env
 	$(PYTHON) scripts/switches.py

@@ -23,6 +23,22 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def other_subckts(path, cells):
+    """Lines of a netlist file less the subcircuits named in cells."""
+    with open(path) as source:
+        lines = source.read().split("\n")
+    kept, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() in cells
+        if not inside:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            inside = False
+    return kept
+
+
 def run_deck(deck, name, env, minutes=30):
     """Runs a bench deck with this corner's header and netlist, returns its printed figures."""
     with open(os.path.join(ROOT, deck)) as source:
@@ -30,10 +46,15 @@ def run_deck(deck, name, env, minutes=30):
     with open(env["SIGNOFF_NETLIST"]) as source:
         cells = {words[1].lower() for words in (line.split() for line in source)
                  if len(words) > 1 and words[0].lower() == ".subckt"}
-    # The netlist brings the listed cells, so the deck's own copies of them are dropped.
-    kept = [line for line in lines[1:]
-            if not (line.lower().startswith(".include") and
-                    os.path.basename(line.split()[-1]).lower().replace(".spice", "") in cells)]
+    # The netlist brings the listed cells, so the deck's own copies of them are dropped. A file
+    # that holds more than its cell keeps the rest (int1.spice also holds int1_network).
+    kept = []
+    for line in lines[1:]:
+        target = line.split()[-1].replace("$ROOT", ROOT) if line.lower().startswith(".include") else ""
+        if os.path.basename(target).lower().replace(".spice", "") in cells:
+            kept += other_subckts(target, cells)
+        else:
+            kept.append(line)
     body = "\n".join(kept).replace("$ROOT", ROOT)
     folder = os.path.join(env["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)

@@ -26,8 +26,10 @@ awk -v lsb=0.54 -v weights="1.06 1.95 4.10 7.85 16.20 31.70" 'BEGIN {
 }' > "$work/trim_table.txt"
 
 # SEARCHES
-# Model noise at the hot corner's level, where the sampled kT/C is largest.
-noise="+thermal_uv=8 +flicker_uv=8 +cs1=1.76e-12 +ctrim=0.5e-12 +temp=85"
+# Model noise at the hot corner, where the sampled noise is largest. ota1's thermal and flicker
+# noise are taken at their 8 uV budget lines, and the sampled noise is the figure that
+# int1_sampled_noise printed at ff_hot in the model bench (9.47 uV).
+noise="+thermal_uv=8 +flicker_uv=8 +sampled_uv=9.47"
 failures=0
 unknown=0
 for set in ideal mismatch; do

@@ -61,6 +61,7 @@ Cdb db 0 10f
 
 .tran 0.1n {5.8*period}
 .save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb) v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) v(clkq) v(c1) v(c1b) v(c2) v(c2b) i(vdc) i(vdq)
++ v(xc.tk) v(xc.mi)
 
 .control
 set num_threads=1
@@ -186,6 +187,20 @@ foreach edge 2.5 3.5
   echo "chop_nonoverlap_ns = $&gap"
   echo "chop_after_p2_ns = $&after"
   echo "chop_before_p1e_ns = $&ahead"
+
+  * Toggle hold: the slave's new state reaches the master's input after its gate has closed,
+  * taken from tk at 90% of the supply to the master's input at half supply.
+  let ttk = 1
+  let tmi = -1
+  let tkhigh = 1.8*half
+  meas tran ttk when v(xc.tk)=$&tkhigh rise=1 td=$&window
+  meas tran tmi when v(xc.mi)=$&half cross=1 td=$&window
+  if ttk > 0.5 | tmi < 0
+    echo "error: the toggle's clock or its master input did not switch"
+    quit 1
+  end
+  let hold = (tmi - ttk)*1e9
+  echo "toggle_hold_ns = $&hold"
 end
 
 * POWER-DOWN

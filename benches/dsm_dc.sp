@@ -14,6 +14,10 @@ Whole modulator from a supply ramp, +300 mV differential DC input, trim code 32
 * reltol of 1e-3 its nodes err by more than that, so a quarter of the decisions went against int2.
 .options reltol=1e-4
 
+* KLU solves each time point a third faster than the default sparse solver, with the same
+* figures to the last digit printed (ones, idd_ua and against_int2 at tt).
+.options klu
+
 .include $ROOT/benches/dsm_harness.inc
 
 * INPUT

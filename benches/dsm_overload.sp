@@ -10,7 +10,7 @@ Whole modulator driven at full scale, then stepped back to +300 mV differential
 .csparam period = {tclk}
 .csparam tbegin = {tstart}
 .csparam over = {cycles_over}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .include $ROOT/benches/dsm_harness.inc
 

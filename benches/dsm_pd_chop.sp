@@ -13,7 +13,7 @@ Whole modulator powered down through the supply ramp, then chopped at +300 mV di
 .csparam band = {vband}
 
 * As dsm_dc, so that every decision follows int2.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .include $ROOT/benches/dsm_harness.inc
 

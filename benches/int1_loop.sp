@@ -4,6 +4,8 @@ int1 loop gain of ota1 in its phase 1 and phase 2 networks, both chopper states,
 VDD vdd 0 {vdd}
 .include $ROOT/benches/ibias_mirror.inc
 .include $ROOT/benches/ota1_wires.inc
+.include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/int1.spice
 
 * CHOPPER PHASES
 * CHOP low holds C1 high. The run is repeated with C2 high, the choppers' other state.
@@ -41,36 +43,30 @@ ITNA 0 gna DC 0 AC 0 180
 VTCA cmia cmoa DC 0 AC 0
 ITCA 0 cmia DC 0 AC 0
 
-* integrating caps
-XCIPA spa opa sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCINA sna ona sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+* int1's network, top plates on VREFP, bottom plates on the input
+VP1EB_A p1eb_a 0 0
+VP2EB_A p2eb_a 0 {vdd}
+VSI_A si_a 0 {vdd}
+VSIB_A sib_a 0 0
+VSS_A ss_a 0 0
+VSSB_A ssb_a 0 {vdd}
+VFD_A fd_a 0 0
+VFDB_A fdb_a 0 {vdd}
+VFN_A fn_a 0 0
+VFNB_A fnb_a 0 {vdd}
+XNETA vinpa vinna bpa bna tpa tna spa sna opa ona vrpa vrna
++ p1eb_a p2eb_a si_a sib_a ss_a ssb_a fd_a fdb_a fn_a fnb_a vdd 0 int1_network
 CWSPA spa 0 60f
 CWSNA sna 0 60f
 CWOPA opa 0 100f
 CWONA ona 0 100f
+CWBPA bpa 0 80f
+CWBNA bna 0 80f
 
-* Cs1 top plates on VCMI, off the summing nodes
-XMTSPA tpa vdd spa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTSNA tna vdd sna vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTCPA tpa 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTCNA tna 0 vrpa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCSPA tpa bpa sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSNA tna bna sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * trim array as drawn, code 32, with the phase 1 levels on its controls
 XTRIMA vdd 0 0 0 0 0 pda vrpa vrna vdd 0 0 vdd tpa tna vdd 0 trimdac
 CWTPA tpa 0 80f
 CWTNA tna 0 80f
-
-* Cs1 bottom plates on the input through bootsw (300 ohm on, 2 fF off)
-RSIPA bpa vinpa 300
-RSINA bna vinna 300
-CSHA bpa bna 2f
-XMRPPA bpa vdd vrpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRPNA bpa 0 vrna 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRNPA bna vdd vrpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRNNA bna 0 vrna 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWBPA bpa 0 80f
-CWBNA bna 0 80f
 
 * int2 samples the outputs onto Cs2a and Cs2b, top plates on VCMI
 RSAPA opa bapa 300
@@ -129,35 +125,30 @@ ITNB 0 gnb DC 0 AC 0 180
 VTCB cmib cmob DC 0 AC 0
 ITCB 0 cmib DC 0 AC 0
 
-XCIPB spb opb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCINB snb onb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+* int1's network, top plates on the summing nodes, P plate on VREFP and N plate on VREFN
+VP1EB_B p1eb_b 0 {vdd}
+VP2EB_B p2eb_b 0 0
+VSI_B si_b 0 0
+VSIB_B sib_b 0 {vdd}
+VSS_B ss_b 0 0
+VSSB_B ssb_b 0 {vdd}
+VFD_B fd_b 0 {vdd}
+VFDB_B fdb_b 0 0
+VFN_B fn_b 0 0
+VFNB_B fnb_b 0 {vdd}
+XNETB vinpb vinnb bpb bnb tpb tnb spb snb opb onb vrpb vrnb
++ p1eb_b p2eb_b si_b sib_b ss_b ssb_b fd_b fdb_b fn_b fnb_b vdd 0 int1_network
 CWSPB spb 0 60f
 CWSNB snb 0 60f
 CWOPB opb 0 100f
 CWONB onb 0 100f
+CWBPB bpb 0 80f
+CWBNB bnb 0 80f
 
-* Cs1 and trim top plates on the summing nodes
-XMTSPB tpb 0 spb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTSNB tnb 0 snb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTCPB tpb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTCNB tnb vdd vrpb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCSPB tpb bpb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSNB tnb bnb sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * The trim units' bottom plates sit behind their switches on the divider taps, as in the circuit.
 XTRIMB vdd 0 0 0 0 0 pdb vrpb vrnb 0 vdd vdd 0 tpb tnb vdd 0 trimdac
 CWTPB tpb 0 80f
 CWTNB tnb 0 80f
-
-* bottom plates on the references, P plate to VREFP, N plate to VREFN
-CSIPB bpb vinpb 2f
-CSINB bnb vinnb 2f
-CSHB bpb bnb 2f
-XMRPPB bpb 0 vrpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRPNB bpb 0 vrnb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRNPB bnb vdd vrpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRNNB bnb vdd vrnb 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWBPB bpb 0 80f
-CWBNB bnb 0 80f
 
 * int2's sampling switches open
 CSOPB opb 0 4f

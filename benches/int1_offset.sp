@@ -4,6 +4,8 @@ Input-referred offset of the first integrator for one mismatch sample, ota1 held
 VDD vdd 0 {vdd}
 .include $ROOT/benches/ibias_mirror.inc
 .include $ROOT/benches/ota1_wires.inc
+.include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/int1.spice
 VCM cms 0 {vcm}
 RCM cms cm 10
 VRP rps 0 {vrefp}
@@ -19,8 +21,20 @@ XB ib pd vbn vbnc vbp vbpc vdd 0 bias
 XOTA sumn sump outp outn cmo cmo cm 0 vdd vdd 0 vdd 0 0 vdd vbn vbnc vbp vbpc vdd 0 ota1
 * ota1 wire estimates
 XWOTA outp outn xota.foldp xota.foldn xota.sinkp xota.sinkn xota.tail cmo cmo xota.gp xota.gn xota.casp xota.casn xota.kasp xota.kasn 0 ota1_wires
-XCIP sump outp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
-XCIN sumn outn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 ; Ci1
+
+* INT1'S NETWORK
+* Phase 2 levels, D = 1.
+VP1EB p1eb 0 {vdd}
+VP2EB p2eb 0 0
+VSI si 0 0
+VSIB sib 0 {vdd}
+VSS ss 0 0
+VSSB ssb 0 {vdd}
+VFD fd 0 {vdd}
+VFDB fdb 0 0
+VFN fn 0 0
+VFNB fnb 0 {vdd}
+XNET cm cm bp bn trp trn sump sumn outp outn rp rn p1eb p2eb si sib ss ssb fd fdb fn fnb vdd 0 int1_network
 
 * DC POINT
 * Bench inductors close the loops at DC only, as in the loop benches. Each summing node sits
@@ -38,16 +52,15 @@ LSH lsh cmo 1e9
 * TOP-PLATE NODE, FOR THE FACTOR TO THE INPUT
 * An offset at the summing node moves the charge of every capacitor on Cs1's top plate, so it
 * reaches the input times Ctop/Cs1. Ctop is Cs1, the trim array at code 32 in phase 1, both
-* top-plate switches off and int1's wire estimate, read by AC at this corner.
+* top-plate switches off and int1's wire estimate, read by AC at this corner on a second copy of
+* the network. Its P bottom plate is held through VCS, whose current is Cs1's alone.
 VTOP top 0 dc {vrefp} ac 1
-XCS top rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; Cs1
-XTRIM vdd 0 0 0 0 0 pd rp rn vdd 0 0 vdd top trn vdd 0 trimdac
-VTRN trn 0 {vrefp}
-XMTC top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTCP
-XMTS top vdd rp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1 XMTSP
+VCS bpf rn 0
+VTRN trnf 0 {vrefp}
+VOFF off 0 {vdd}
+XNETF cm cm bpf rn top trnf rp rp cm cm rp rn off off 0 off 0 off 0 off 0 off vdd 0 int1_network
+XTRIM vdd 0 0 0 0 0 pd rp rn vdd 0 0 vdd top trnf vdd 0 trimdac
 CWT top 0 80f
-VCS csr 0 dc {vrefp} ac 1
-XCSR csr rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; Cs1 alone
 
 .control
 set num_threads=1

@@ -23,6 +23,7 @@ First integrator settling with int2 as load, D forced, largest step of each sign
 .csparam tbegin = {tstart}
 .csparam hold = {textra}
 .csparam nh = {nhold}
+.csparam vhalf = {vdd/2}
 
 * STIMULUS
 * Cycles 1 to nh hold with the input shorted while the common modes settle. D and DB take turns
@@ -31,7 +32,10 @@ First integrator settling with int2 as load, D forced, largest step of each sign
 * the presets. The next six cycles preset int1 to its negative swing limit, cycle nh + 7 is the
 * positive step, the next eight preset it to the positive limit and cycle nh + 16 is the
 * negative step. Each step starts at the limit that its first kick drives the output towards.
-* Controls change a quarter period before their cycle. Phase 2 of each step cycle and the phase
+* SHORT and the input change a quarter period before their cycle. D and DB change a quarter
+* period into it, in phase 1 after CLKQ, as the quantizer's do: switched on the CLK edge they
+* reached FD and FN while P2 was still high, and moved the bottom plates before the top plates
+* had left the summing nodes. Phase 2 of each step cycle and the phase
 * 1 after it last dt longer, and every later edge moves with them.
 .subckt stimulus clk d db short chop vip vin vdd tc=390.625n t0=2u nh=16 dt=0 vs=0.48 vc=0.9 on=0
 VCKA cka 0 pulse(0 {vdd} {t0} 1n 1n {tc/2 - 1n} {tc} {nh + 7})
@@ -40,13 +44,13 @@ VCKC ckc ckb pulse(0 {vdd} {t0 + (nh + 8)*tc + 2*dt} 1n 1n {tc/2 - 1n} {tc} 8)
 VCKD ckd ckc pulse(0 {vdd} {t0 + (nh + 16)*tc + 3*dt} 1n 1n {tc/2 + dt - 1n} {2*tc} 1)
 VCKE ck ckd pulse(0 {vdd} {t0 + (nh + 17)*tc + 4*dt} 1n 1n {tc/2 - 1n} {tc})
 RCLK ck clk 50
-VDH ddh 0 pulse(0 {vdd} {t0} 1n 1n {tc - 2n} {2*tc} {nh/2})
-VD dd ddh pwl(0 0 {t0 + nh*tc} 0 {t0 + nh*tc + 1n} {vdd} {t0 + (nh + 6)*tc} {vdd} {t0 + (nh + 6)*tc + 1n} 0
-+ {t0 + (nh + 15)*tc + 2*dt} 0 {t0 + (nh + 15)*tc + 2*dt + 1n} {vdd})
+VDH ddh 0 pulse(0 {vdd} {t0 + tc/4} 1n 1n {tc - 2n} {2*tc} {nh/2})
+VD dd ddh pwl(0 0 {t0 + (nh + 0.25)*tc} 0 {t0 + (nh + 0.25)*tc + 1n} {vdd} {t0 + (nh + 6.25)*tc} {vdd}
++ {t0 + (nh + 6.25)*tc + 1n} 0 {t0 + (nh + 15.25)*tc + 2*dt} 0 {t0 + (nh + 15.25)*tc + 2*dt + 1n} {vdd})
 RD dd d 1k
-VDBH ddbh 0 pulse(0 {vdd} {t0 + tc} 1n 1n {tc - 2n} {2*tc} {nh/2})
-VDB ddb ddbh pwl(0 0 {t0 + (nh + 6)*tc} 0 {t0 + (nh + 6)*tc + 1n} {vdd} {t0 + (nh + 15)*tc + 2*dt} {vdd}
-+ {t0 + (nh + 15)*tc + 2*dt + 1n} 0)
+VDBH ddbh 0 pulse(0 {vdd} {t0 + 1.25*tc} 1n 1n {tc - 2n} {2*tc} {nh/2})
+VDB ddb ddbh pwl(0 0 {t0 + (nh + 6.25)*tc} 0 {t0 + (nh + 6.25)*tc + 1n} {vdd} {t0 + (nh + 15.25)*tc + 2*dt} {vdd}
++ {t0 + (nh + 15.25)*tc + 2*dt + 1n} 0)
 RDB ddb db 1k
 VSH sh 0 pwl(0 {vdd} {t0 + (nh + 5.75)*tc} {vdd} {t0 + (nh + 5.75)*tc + 1n} 0 {t0 + (nh + 6.75)*tc} 0
 + {t0 + (nh + 6.75)*tc + 1n} {vdd} {t0 + (nh + 14.75)*tc + 2*dt} {vdd} {t0 + (nh + 14.75)*tc + 2*dt + 1n} 0)
@@ -98,9 +102,12 @@ XSR clkr dr dbr shortr chopr vipr vinr vdd stimulus tc={tclk} t0={tstart} nh={nh
 + vs={vstep} vc={vcm} on={chopon}
 XREF clkr dr dbr shortr chopr vipr vinr refp refn cm vdd copy
 
+* At the default reltol of 1e-3 a time step of half a nanosecond now and then crossed the edges
+* of clkgen's chopper toggle and left its latch in the other state, so a copy skipped a toggle.
+.options klu reltol=1e-4
 .control
 set num_threads=1
-save v(xdut.o1p) v(xdut.o1n) v(xref.o1p) v(xref.o1n) v(xdut.c1)
+save v(xdut.o1p) v(xdut.o1n) v(xref.o1p) v(xref.o1n) v(xdut.c1) v(xref.c1)
 let tpreset1 = tbegin + (nh + 6)*tc - 1n
 let tstep1 = tbegin + (nh + 7)*tc - 1n
 let tsample1 = tstep1 + tc/2
@@ -140,6 +147,8 @@ foreach state 0 1
   let rneg1 = 1e9
   let c1pos = 1e9
   let c1neg = 1e9
+  let rc1pos = 1e9
+  let rc1neg = 1e9
   meas tran vpos0 find diff at=$&tpreset1
   meas tran vpos find diff at=$&tstep1
   meas tran rpos0 find diffr at=$&tpreset1
@@ -154,8 +163,11 @@ foreach state 0 1
   meas tran rneg1 find diffr at=$&rsample2
   meas tran c1pos find v(xdut.c1) at=$&tstep1
   meas tran c1neg find v(xdut.c1) at=$&tstep2
+  meas tran rc1pos find v(xref.c1) at=$&rstep1
+  meas tran rc1neg find v(xref.c1) at=$&rstep2
   let worst = max(max(max(abs(vpos0), abs(vpos)), max(abs(rpos0), abs(rpos))), max(max(abs(vneg0), abs(vneg)), max(abs(rneg0), abs(rneg))))
   let worst = max(worst, max(max(abs(vpos1), abs(vneg1)), max(abs(c1pos), abs(c1neg))))
+  let worst = max(worst, max(abs(rc1pos), abs(rc1neg)))
   let worst = max(worst, max(abs(rpos1), abs(rneg1)))
   if worst > 1e8
     echo "error: a sample of the settling run did not run"
@@ -164,6 +176,10 @@ foreach state 0 1
   let steppos = rpos - rpos0
   let stepneg = rneg - rneg0
   echo "chop $state: C1 at $&c1pos V in the positive step, $&c1neg V in the negative step"
+  if abs(c1pos - rc1pos) gt vhalf | abs(c1neg - rc1neg) gt vhalf
+    echo "error: the two copies met a step in opposite chopper states"
+    quit 1
+  end
   echo "preset_pos_v = $&vpos0"
   echo "step_pos_v = $&steppos"
   echo "preset_neg_v = $&vneg0"

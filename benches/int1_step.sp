@@ -68,6 +68,7 @@ XINT2 o1p o1n o2p o2n refp refn cm
 CQP o2p 0 20f
 CQN o2n 0 20f
 
+.options klu
 .control
 set num_threads=1
 save o1p o1n p2 clk

@@ -209,10 +209,13 @@ def main():
     noise, _ = blocks.run_deck("benches/ota1_noise.sp", "ota1_noise", env)
     trim, _ = blocks.run_deck("benches/trim_weights.sp", "trim_weights", env)
     _, step_folder = blocks.run_deck("benches/int1_step.sp", "int1_step", env)
+    # The sampled noise is an estimate from .noise of int1's network held in each phase.
+    sampled, _ = blocks.run_deck("benches/int1_sampled_noise.sp", "int1_sampled_noise", env)
     step = step_figures(step_folder)
     thermal = blocks.one(noise, "thermal_uv", "ota1_noise")
     flicker = blocks.one(noise, "flicker_uv", "ota1_noise")
     lsb = blocks.one(trim, "lsb_mv", "trim_weights")
+    sampled_uv = blocks.one(sampled, "sampled_uv", "int1_sampled_noise")
 
     parameters = {
         "a1": caps["a1"], "a2": caps["a2"], "b2": caps["b2"],
@@ -221,13 +224,9 @@ def main():
         "gain2": blocks.one(gain, "gain2", "ota_gain"),
         "sr": step["slew"], "tau": step["tau"], "tset": step["tset"],
         "cs1": caps["cs1"], "ctrim": caps["ctrim"], "temp": temp,
-        "thermal_uv": thermal, "flicker_uv": flicker,
+        "thermal_uv": thermal, "flicker_uv": flicker, "sampled_uv": sampled_uv,
         "trim_lsb_mv": lsb, "qoffset_mv": QOFFSET_MV, "seed": 1,
     }
-    kelvin = temp + 273.15
-    ktc_uv = 1e6 * math.sqrt(8 * 1.380649e-23 * kelvin * (caps["cs1"] + caps["ctrim"])
-                             / (caps["cs1"] ** 2 * OSR))
-
     # The sweep outside CI reruns the model with this corner's parameters.
     with open(os.path.join(folder, "parameters.txt"), "w") as target:
         for name, value in parameters.items():
@@ -259,7 +258,8 @@ def main():
     print("tset_ns = %.2f" % (1e9 * step["tset"]))
     print("thermal_uv = %.3f" % thermal)
     print("flicker_uv = %.3f" % flicker)
-    print("ktc_uv = %.3f" % ktc_uv)
+    print("sampled noise: estimate from .noise of int1_network in each phase (int1_sampled_noise)")
+    print("sampled_uv = %.3f" % sampled_uv)
     print("trim_lsb_mv = %.4f" % lsb)
     print("sndr_db = %.2f" % measured["plain"]["sndr_db"])
     print("goal_margin_db = %.2f" % (measured["plain"]["sndr_db"] - GOAL_DB))

@@ -4,6 +4,8 @@ ota1 noise in int1's integrating phase, referred to the modulator input
 VDD vdd 0 {vdd}
 .include $ROOT/benches/ibias_mirror.inc
 .include $ROOT/benches/ota1_wires.inc
+.include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/int1.spice
 VCMS vcms 0 {vcm}
 RCM vcms vcm 10
 VRPS vrps 0 {vrefp}
@@ -27,44 +29,47 @@ XWOTA outp outn xota.foldp xota.foldn xota.sinkp xota.sinkn xota.tail cm cm xota
 VNP gp sump DC 0 AC 1
 VNN gn sumn DC 0
 
-* INTEGRATING CAPACITORS
-XCIP sump outp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCIN sumn outn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+* INT1'S NETWORK
+* D = 1: the P plate on VREFP, the N plate on VREFN, the top plates on the summing nodes and the
+* input switches open.
+VP1EB p1eb 0 {vdd}
+VP2EB p2eb 0 0
+VSI si 0 0
+VSIB sib 0 {vdd}
+VSS ss 0 0
+VSSB ssb 0 {vdd}
+VFD fd 0 {vdd}
+VFDB fdb 0 0
+VFN fn 0 0
+VFNB fnb 0 {vdd}
+XNET vinp vinn bp bn trp trn sump sumn outp outn vrp vrn p1eb p2eb si sib ss ssb fd fdb fn fnb vdd 0 int1_network
 CWSP sump 0 60f
 CWSN sumn 0 60f
 CWOP outp 0 100f
 CWON outn 0 100f
-
-* TOP PLATES ON THE SUMMING NODES
-* VMTP and VMTN read the charge that the top plates give up, for the top-plate factor.
-XMTSP trp 0 topp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTSN trn 0 topn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-VMTP topp sump DC 0
-VMTN topn sumn DC 0
-XMTCP trp vdd vrp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTCN trn vdd vrp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-VMSP trp csp DC 0
-VMSN trn csn DC 0
-XCSP csp bp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSN csn bn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 CWTP trp 0 80f
 CWTN trn 0 80f
+CWBP bp 0 80f
+CWBN bn 0 80f
 
 * TRIM ARRAY
 * Code 32, the zero code, with the phase 2 levels on its controls.
 XTRIM vdd 0 0 0 0 0 pd vrp vrn 0 vdd vdd 0 trp trn vdd 0 trimdac
 
-* BOTTOM PLATES ON THE REFERENCES
-* D = 1: the P plate on VREFP, the N plate on VREFN. The input switches are open (2 fF each).
-CSIP bp vinp 2f
-CSIN bn vinn 2f
-CSH bp bn 2f
-XMRPP bp 0 vrp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRPN bp 0 vrn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRNP bn vdd vrp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRNN bn vdd vrn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWBP bp 0 80f
-CWBN bn 0 80f
+* TOP-PLATE NODE, FOR THE FACTOR TO THE INPUT
+* A second copy of the network in phase 2, the trim array with it. VTOP drives its P summing node
+* and VCS holds its P bottom plate, so their currents give Ctop through the top-plate switch and
+* Cs1. Its output follows VTOP, so that Ci1 draws nothing. Its own ideal sources keep its noise
+* off the summing nodes.
+VTOP sumf 0 dc {vrefp} ac 0
+EOUT outf cmf sumf rpf 1
+VCS bpf rnf 0
+VRPF rpf 0 {vrefp}
+VRNF rnf 0 {vrefn}
+VCMF cmf 0 {vcm}
+XNETF cmf cmf bpf bnf trpf trnf sumf rpf outf cmf rpf rnf p1eb p2eb si sib ss ssb fd fdb fn fnb vdd 0 int1_network
+XTRIMF vdd 0 0 0 0 0 0 rpf rnf 0 vdd vdd 0 trpf trnf vdd 0 trimdac
+CWTPF trpf 0 80f
 
 * INT2 LOAD
 * int2's sampling switches are open in this phase.
@@ -108,10 +113,14 @@ end
 * TOP-PLATE FACTOR
 * The top plates hand Ci their charge once a cycle, so noise on the summing nodes reaches the
 * modulator input times their capacitance over Cs1's.
-ac lin 1 1k 1k
-let tpf = abs((i(vmtp) - i(vmtn))/(i(vmsp) - i(vmsn)))
+alter @vnp[acmag] = 0
+alter @vtop[acmag] = 1
+ac lin 1 1e6 1e6
+let tpf = abs(imag(i(vtop))/imag(i(vcs)))
 set tpf = "$&tpf"
 echo "top_plate_factor = $tpf"
+alter @vtop[acmag] = 0
+alter @vnp[acmag] = 1
 
 * OTA DEVICES
 * The channel noise of these devices makes the two figures. Each name carries its kit model.

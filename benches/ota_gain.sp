@@ -1,6 +1,7 @@
 DC gain of ota1 and ota2 in the integrating phase, loops held at DC by bench inductors
 
 .include $ROOT/benches/ibias_mirror.inc
+.include $ROOT/benches/ota1_wires.inc
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
@@ -14,6 +15,7 @@ XB ib 0 vbn vbnc vbp vbpc vdd 0 bias
 * offset bench, so the summing nodes sit at VCMI and CMO at its operating point. The 1 F
 * capacitors carry the AC drive onto the inputs, where the inductors are open.
 XO1 s1n s1p o1p o1n c1 c1 cm 0 vdd vdd 0 vdd 0 0 vdd vbn vbnc vbp vbpc vdd 0 ota1
+XWO1 o1p o1n xo1.foldp xo1.foldn xo1.sinkp xo1.sinkn xo1.tail c1 c1 xo1.gp xo1.gn xo1.casp xo1.casn xo1.kasp xo1.kasn 0 ota1_wires
 CW1P o1p 0 1p
 CW1N o1n 0 1p
 LF1P o1p l1p 1e9

@@ -23,10 +23,13 @@ def main():
     offset, _ = blocks.run_deck("benches/int1_offset.sp", "int1_offset", env)
     weights, _ = blocks.run_deck("benches/trim_weights.sp", "trim_weights", env)
     noise, _ = blocks.run_deck("benches/ota1_noise.sp", "ota1_noise", env)
+    # The sampled noise is an estimate from .noise of int1's network held in each phase.
+    sampled, _ = blocks.run_deck("benches/int1_sampled_noise.sp", "int1_sampled_noise", env)
     offset_mv = blocks.one(offset, "offset_mv", "int1_offset")
     code0 = blocks.one(weights, "code0_mv", "trim_weights")
     weight = [blocks.one(weights, "weight%d_mv" % bit, "trim_weights") for bit in range(6)]
     cs1 = 1e-12 * blocks.one(weights, "cs1_pf", "trim_weights")
+    sampled_uv = blocks.one(sampled, "sampled_uv", "int1_sampled_noise")
 
     with open(env["SIGNOFF_NETLIST"]) as source:
         trim_mims = blocks.mims(blocks.subckt_lines(source.read(), "trimdac"))
@@ -49,6 +52,7 @@ def main():
         "temp": float(env["SIGNOFF_TEMP"]),
         "thermal_uv": blocks.one(noise, "thermal_uv", "ota1_noise"),
         "flicker_uv": blocks.one(noise, "flicker_uv", "ota1_noise"),
+        "sampled_uv": sampled_uv,
         "seed": seed,
     }
     result = model.run_model(binary, parameters, folder)
@@ -58,6 +62,7 @@ def main():
 
     print("code = %d" % code)
     print("lsb_mv = %.4f" % ((table[63] - table[0]) / 63))
+    print("sampled_uv = %.3f" % sampled_uv)
     print("offset_before_mv = %.4f" % offset_mv)
     print("offset_after_mv = %.4f" % (offset_mv + table[code]))
 

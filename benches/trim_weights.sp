@@ -1,5 +1,8 @@
 Trim array bit weights: charge into held summing nodes at code 0, each single bit and code 63
 
+.include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/int1.spice
+
 .param tclk = 390.625n
 .csparam tc = {tclk}
 .csparam vref = {vrefp - vrefn}
@@ -77,19 +80,19 @@ Rt5 t5s trim5 1k
 * DEVICE UNDER TEST
 Xt trim5 trim4 trim3 trim2 trim1 trim0 pd vrefp vrefn p1 p1b p2 p2b trp trn vdd 0 trimdac
 
-* TOP PLATES
-* int1's own top-plate switches, Cs1 and wire estimate. The summing nodes are bench sources at
-* VCMI, standing in for ota1's virtual ground, and each sees the array only through its switch.
-* A source straight on the top plates rings under the trapezoidal rule (the current alternates
-* sign from point to point), and a window cut at an arbitrary point then reads up to 0.3 fC.
-XMTCP trp p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
-XMTCN trn p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
-XMTSP trp p2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
-XMTSN trn p2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as int1
+* INT1'S NETWORK
+* int1's top-plate switches and Cs1 on the bench's phases, with int1's wire estimate on the top
+* plates. The summing nodes are bench sources at VCMI, standing in for ota1's virtual ground,
+* and each sees the array only through its switch. A source straight on the top plates rings
+* under the trapezoidal rule (the current alternates sign from point to point), and a window
+* cut at an arbitrary point then reads up to 0.3 fC.
+* The input, short and reference switches are held open, so the bench's ramps alone move the
+* bottom plates. Each input is tied to its own bottom plate to keep its open switch from
+* leaking, and Ci1 sits across its summing node and passes no charge.
+XNET bp bn bp bn trp trn sump sumn sump sumn vrefp vrefn p1eb p2eb 0 vdd 0 vdd 0 vdd 0 vdd
++ vdd 0 int1_network
 CWTP trp 0 80f
 CWTN trn 0 80f
-XCSP trp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; Cs1 as int1
-XCSN trn bn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=4 mult=4 ; Cs1 as int1
 Vsp sump 0 {vrefp}
 Vsn sumn 0 {vrefp}
 
@@ -106,7 +109,9 @@ Rbn bns bn 50
 .control
 set num_threads=1
 save i(vsp) i(vsn) i(vrn) v(p2e)
-* Steps of 0.5 ns agree with 0.1 ns to 0.001 LSB in every step, at a quarter of the run time.
+* Steps of 0.5 ns agree with 0.1 ns to 0.001 LSB in every step without mismatch, at a quarter
+* of the run time. A mismatch sample can read a weight about 0.05 LSB off (tt, sample 1 of trim),
+* which is far below the half LSB that the trim search leaves.
 tran 0.5n 4.5u
 
 * CHARGE OF EACH CYCLE

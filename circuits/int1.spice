@@ -1,6 +1,5 @@
-.subckt int1 VINP VINN OUTP OUTN TRP TRN VREFP VREFN VCM
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB FD FDB FN FNB C1 C1B C2 C2B
-+ VBN VBNC VBP VBPC VDD VSS
+.subckt int1_network VINP VINN BP BN TRP TRN SUMP SUMN OUTP OUTN VREFP VREFN
++ P1EB P2EB SI SIB SS SSB FD FDB FN FNB VDD VSS
 
 * INPUT SAMPLING
 XSIP VINP BP SI SIB VDD VSS bootsw
@@ -30,6 +29,16 @@ XMTSN TRN P2EB SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 * SUMP takes the VINP path and feeds back from OUTP, so it is the inverting input of ota1.
 XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
 XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=16 mult=16 ; 8 pF
+
+.ends int1_network
+
+.subckt int1 VINP VINN OUTP OUTN TRP TRN VREFP VREFN VCM
++ P1 P1B P1E P1EB P2 P2B P2E P2EB SI SIB SS SSB FD FDB FN FNB C1 C1B C2 C2B
++ VBN VBNC VBP VBPC VDD VSS
+
+* SWITCHES AND CAPACITORS
+XNET VINP VINN BP BN TRP TRN SUMP SUMN OUTP OUTN VREFP VREFN
++ P1EB P2EB SI SIB SS SSB FD FDB FN FNB VDD VSS int1_network
 
 * AMPLIFIER
 XOTA SUMN SUMP OUTP OUTN CMFB CMFB VCM P1 P1B P2 P2B C1 C1B C2 C2B VBN VBNC VBP VBPC VDD VSS ota1

@@ -303,15 +303,25 @@ bench or run that covers it. "CI" is the run named in the README's results.
      - ``layout/int1.py`` draws int1 compact with its choppers: 232.4 um x 339.6 um
        (78,913 um2), 136 fF and 138 fF of wiring on the summing nodes besides their coupling
        to their own outputs.
-     - The project's rows ``area`` and ``settle_goal`` in ``signoff/int1.toml``; ``settle_goal``
-       is missed at tt and ff_hot (``signoff/pending``), where a slow tail from the CMFB node's
-       unequal coupling to the outputs remains.
+     - The project's rows ``area`` and ``settle_goal`` in ``signoff/int1.toml``. The misses
+       first read at tt and ff_hot (0.19% and 1.51%) came from the settling bench switching D on
+       the CLK edge, a race that the modulator does not have (``doc/failures.md``); with D
+       changed in phase 1 the errors read 0.0035% to 0.016% with CHOP low at tt, ss_cold and
+       ff_hot.
    * - DR26
      - serious
      - The model's sampled noise is the formula 8kT/Cs1, which counts both phases twice.
-     - Not built yet. A ``.noise`` estimate of each phase must hold the summing nodes' DC point,
-       which needs int1's switch network as a subcircuit of its own (DR29).
-     - Open, in ``signoff/pending`` (sampled_noise). The model keeps 8kT/Cs1, a bound.
+     - ``benches/int1_sampled_noise.sp`` runs ``.noise`` on two copies of ``int1_network`` with
+       the phases held: phase 1 reads the charge the top plates keep, phase 2 the charge passed
+       to Ci1 with the summing nodes held by sources (ota1's own noise stays in its thermal
+       line). Each density is integrated to the charge variance at the phase's end and referred
+       to the input through Cs1. Each phase gives close to 2kT/Cs1, so about 4kT/Cs1 a sample
+       in all: 8.10 uV in band at tt, 6.98 uV at ss_cold and 9.47 uV at ff_hot, against
+       12.45, 10.90 and 14.31 uV from the formula. The model's SNDR moved from 80.76, 82.05
+       and 80.12 dB to 82.34, 82.41 and 81.60 dB with CHOP low (tt, ss_cold, ff_hot), and from
+       81.28, 82.15 and 80.75 dB to 82.47, 82.55 and 81.34 dB with CHOP high.
+     - The model bench prints ``sampled_uv``, labelled as a ``.noise`` estimate, at every
+       corner (``signoff sim signoff/dsm.toml model``); ``sndr_goal`` and ``sndr_chop_goal``.
    * - DR27
      - serious
      - bootsw put 2.11 V on its devices at ff_hot for 3.2 ns over four cycles.
@@ -329,13 +339,37 @@ bench or run that covers it. "CI" is the run named in the README's results.
      - serious
      - Benches retype int1's switch and capacitor network, and the copies have drifted.
      - ota1's wire estimates are one file typed out by ``scripts/ota.py``
-       (``benches/ota1_wires.inc``) that ``int1_loop``, ``int1_offset`` and ``ota1_noise``
-       include. int1's network is not a subcircuit of its own yet, so those benches still
-       carry the single 31.47 um and 63.1 um MIMs.
-     - Open, in ``signoff/pending`` (int1_network).
+       (``benches/ota1_wires.inc``), included by every bench that holds ota1 as a schematic.
+       int1's switches, Cs1 and Ci1 are ``int1_network`` in ``circuits/int1.spice``, which
+       int1 and the benches instantiate with the phases held at levels. The single MIMs and the
+       300 ohm stand-ins are gone. At tt, ss_cold and ff_hot the phase margins moved by at most
+       0.04 degrees, the three offset samples by at most 0.7 uV and ota1's input noise by at
+       most 0.4%.
+     - ``int1_loop``, ``int1_offset`` and ``ota1_noise`` at three corners, before and after, each
+       with ``signoff sim``; LVS of int1 through the new hierarchy.
    * - DR30
      - minor
      - The results table is typed twice, and its run column says "CI" in every row.
      - ``scripts/results_table.py`` writes the table from a sign-off run's ``spec/values.csv``
        into the README and the datasheet, with the bench and the view of each row.
      - The table in the README, written from the CI run it names.
+   * - DR31
+     - serious
+     - The settling bench switched D on the CLK edge while P2 was still high, so a bottom plate
+       moved towards the next cycle's reference before its top plate left the summing node.
+       The bench read 1.51% at ff_hot and 0.19% at tt, and the joined and unjoined extractions
+       disagreed, because the copies caught different parts of that charge.
+     - D and DB change a quarter period into phase 1, after CLKQ, as the quantizer's do in the
+       modulator.
+     - ``int1_settle`` in ``signoff/int1.toml``: ``settle`` and ``settle_goal`` at tt, ss_cold
+       and ff_hot, both chopper states.
+   * - DR32
+     - serious
+     - In chop mode the settling run's copies skipped chopper toggles, because at reltol 1e-3
+       ngspice crossed the toggle flip-flop's edges in one step of about 0.5 ns. The
+       flip-flop's own hold margin was 30 ps to 80 ps at ff_hot_low.
+     - ``int1_settle`` runs at reltol 1e-4 and stops when its copies meet a step in opposite
+       chopper states. The master takes the slave's state through two inverters of 1 um long
+       devices, a hold margin of 0.57 ns or more.
+     - ``clkgen_check`` prints ``toggle_hold_ns``, judged by the project's row ``toggle_hold``
+       (0.3 ns or more) at every corner and printed at the crossings; ``int1_settle``'s guard.

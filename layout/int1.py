@@ -41,6 +41,9 @@ def snap(value):
 
 
 # SCHEMATIC
+TRANSPARENT = {"int1_network"}
+
+
 def read_subckts(paths):
     subckts = {}
     for path in paths:
@@ -83,7 +86,9 @@ def flatten(subckts, name, prefix="", nets=None):
             devices.append(device)
         else:
             inner = dict(zip(subckts[cell]["ports"], [local(n) for n in pins[:-1]]))
-            devices += flatten(subckts, cell, prefix + words[0].lower() + "_", inner)
+            # The network's devices and nets keep int1's own names, which the drawing looks up.
+            below = prefix if cell in TRANSPARENT else prefix + words[0].lower() + "_"
+            devices += flatten(subckts, cell, below, inner)
     return devices
 
 

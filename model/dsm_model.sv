@@ -31,6 +31,7 @@ module dsm_model (
   real thermal_uv = 0.0;     // ota1 thermal noise in band at the input, uV rms
   real flicker_uv = 0.0;     // ota1 flicker noise 10 Hz to 10 kHz at the input, uV rms
   real ktc_on = 1.0;         // 0 turns the sampled kT/C noise off
+  real sampled_uv = -1.0;    // sampled noise in band at the input, uV rms; below 0 takes 8kT/Cs1
   real osr    = 128.0;
   real fs     = 2.56e6;
   real offset_mv  = 0.0;     // input-referred offset of int1
@@ -110,6 +111,7 @@ module dsm_model (
     void'($value$plusargs("thermal_uv=%f", thermal_uv));
     void'($value$plusargs("flicker_uv=%f", flicker_uv));
     void'($value$plusargs("ktc_on=%f", ktc_on));
+    void'($value$plusargs("sampled_uv=%f", sampled_uv));
     void'($value$plusargs("osr=%f", osr));
     void'($value$plusargs("fs=%f", fs));
     void'($value$plusargs("offset_mv=%f", offset_mv));
@@ -145,9 +147,13 @@ module dsm_model (
     p2 = (1.0 + (1.0 + cp2) / gain2) / (1.0 + (1.0 + cp2 + a2) / gain2);
     g2 = 1.0 / (1.0 + (1.0 + cp2 + a2) / gain2);
 
-    // Sampled noise of Cs1 and the trim array, 8kT/Cs1 a sample at the input, the trim array's
-    // charge added on Cs1's top plates.
-    ktc_sigma = ktc_on * $sqrt(8.0 * BOLTZMANN * (temp + 273.15) * (cs1 + ctrim)) / cs1;
+    // Sampled noise of Cs1 and the trim array: the model bench's .noise estimate, spread from DC
+    // to fs/2 like the OTA's, or else the bound of 8kT/Cs1 a sample at the input with the trim
+    // array's charge added on Cs1's top plates.
+    if (sampled_uv >= 0.0)
+      ktc_sigma = ktc_on * sampled_uv * 1.0e-6 * $sqrt(osr);
+    else
+      ktc_sigma = ktc_on * $sqrt(8.0 * BOLTZMANN * (temp + 273.15) * (cs1 + ctrim)) / cs1;
 
     // White OTA noise spread from DC to fs/2, of which 1/osr lies in band.
     thermal_sigma = thermal_uv * 1.0e-6 * $sqrt(osr);

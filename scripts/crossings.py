@@ -54,9 +54,15 @@ def run(job, collect=False):
     else:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = [log for log in sorted(folder.glob(f"spec/{bench}/*/run.log")) if "Note: Simulation executed" in log.read_text()]
+    # Only the figures that the deck echoes count; ngspice's own meas lines repeat them.
+    deck = next(b["deck"] for b in tomllib.loads((ROOT / CONFIG).read_text())["bench"] if b["name"] == bench)
+    echoed = set(re.findall(r'echo "?(\w+) = ', (ROOT / deck).read_text()))
     figures = []
     for log in logs:
-        figures += [(m[1], float(m[2])) for m in map(FIGURE.match, log.read_text().splitlines()) if m]
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match and match[1] in echoed and (match[1], float(match[2])) not in figures:
+                figures.append((match[1], float(match[2])))
     status = "ran" if done.returncode == 0 and logs else "failed"
     return bench, corner, " ".join(command), status, figures, (done.stdout + done.stderr).strip().splitlines()[-1:]
 

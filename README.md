@@ -191,12 +191,10 @@ matches the joined netlist against the schematic before any bench simulates it, 
 capacitor of Magic's extraction stays. `signoff extract signoff/int1.toml int1 -D int1_extracted=`
 gives Magic's netlist as written.
 
-The two netlists gave the same `dsm_dc` figures on the previous circuit (see Run time), but they
-do not agree on `int1_settle`'s slow tail. With CHOP low, the joined netlist reads 0.0179% and
-0.0227% at ss_cold against 0.0161% and 0.0210% for Magic's, and 1.511% against 0.129% for the
-negative step at ff_hot (CI against a `signoff sim` run on Magic's netlist of the same layout).
-At ss_cold, where the specification judges settling, the joined netlist is the more pessimistic.
-The cause is not found, and it stands in `signoff/pending` with the settling goal.
+The two netlists gave the same `dsm_dc` figures on the previous circuit (see Run time). An
+earlier disagreement on `int1_settle` (1.511% against 0.129% at ff_hot) came from a race in that
+bench's stimulus, not from the joining (`doc/failures.md`); with the bench mended both read below
+0.02%.
 
 ## Run time
 
@@ -214,26 +212,46 @@ benches (`dsm_dc`, `dsm_pd_chop`, `dsm_overload`) now run the joined extraction 
 limit at reltol 1e-4, with `against_int2` at zero as the proof that every decision still follows
 int2.
 
-The circuit with the choppers and the power-down is slower with the same settings: `dsm_dc` at tt
-took 29.8 minutes and `dsm_pd_chop` at tt 43.1 minutes (`signoff sim`, machine shared with other
-runs), over the 25 minutes aimed at. The first microsecond of the supply ramp alone takes about
-290 time points, each costlier than on the previous circuit. The cause is not found yet, and
-the item stands in `signoff/pending`.
+The circuit with the choppers and the power-down first took 29.8 minutes for `dsm_dc` and
+43.1 minutes for `dsm_pd_chop` at tt with the same settings. We measured where the time goes with
+`rusage` over the first 8 us of `dsm_dc` at tt. The new circuit takes 10,961 time points there
+against 10,995 on the previous one, so the choppers and the power-down add no time points, but
+each point costs about 1.4 times as much (82 s against 57 s, one loaded machine), because int1
+holds 105 instances against 85 and clkgen and the trim array hold 176 and 97 transistors. About
+450 of the 490 points of each clock period fall within 25 ns of the four phase edges, and 28% of
+all points are rejected and taken again. Of the 82 s, 48 s load the devices and 28 s factor and
+solve the matrix.
+
+| `dsm_dc` at tt, fingers joined, 10 ns step limit | first 8 us (user time) | whole run | ones | against_int2 | idd |
+|---|---|---|---|---|---|
+| default sparse solver | 73.6 s | 18.7 min | 0.744792 | 0 | 275.544 uA |
+| KLU (`.options klu`) | 50.0 s | 13.4 min | 0.744792 | 0 | 275.545 uA |
+| KLU and device bypass (`bypass=1`) | 41.8 s | 10.8 min | 0.750000 | 0 | 275.63 uA |
+
+The three short runs ran side by side, and the whole runs on a machine shared with five to eight
+other runs. KLU gives the same figures to the last printed digit, so every whole-circuit bench
+and the settling and step benches set it. The device bypass moved one decision of 192, so it is
+not used. With KLU, `dsm_dc` at ss_cold took 14.7 minutes and `dsm_pd_chop` at tt 18.1 minutes
+(`signoff sim`, machine shared), against 41 and 45 minutes in the last CI run.
 
 ## Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
 specification's ranges cross (slow and cold, fast and hot at 1.62 V, slow and hot, passives
 against transistors, and sf and fs for the latches and the clock logic), and the whole modulator
-at 0.8 of full scale and from an overload. It writes `doc/crossings.md` with each figure, its
-corner and the command. The run recorded there was made on commit e674f9a, before the
-choppers, the power-down and the compact int1, and has not been made again on this circuit (it
-stands in `signoff/pending`). On that circuit it found every block working at every crossing and
-missed rows in three places: the old extracted int1 settled to 0.106% at ss_hot and 0.108% at
-ss_rc_low against 0.1%, the dual strong-arm trailed the plain one at the hot, fast and fs
-crossings, and bootsw's device voltage reached 2.1 V at 1.98 V and 85 C. The bootsw stress is
-mended (`bootsw_over`, CI), and its bench reads at most 0.45 ns an edge over 1.98 V at ff_hot
-and ff_rc_high (`signoff sim benches/crossings.toml bootsw_stress`).
+at 0.8 of full scale and from an overload. It writes `doc/crossings.md` with each figure that
+the benches print, its corner and the command. The run recorded there was made on this circuit
+and layout, with the choppers, the power-down and the compact int1.
+
+- int1's extracted settling error stays within 0.032% at every crossing, in both chopper states,
+  against the specification's 0.1% and the project's 0.05%.
+- The whole modulator at 0.8 of full scale reads a ones density of 0.901 at ss_cold and ff_hot
+  with no decision against int2, and the overload run returns to 0.750.
+- The chopper toggle's hold margin is at least 0.57 ns, and bootsw's devices stay above 1.98 V
+  for at most 0.45 ns an edge.
+- The dual strong-arm trails the plain strong-arm by 0.008 ns to 0.099 ns at ff_hot_low, ss_hot,
+  ff_rc_high and fs_cold, where the rows `quant_vs_plain_1mv` and `quant_vs_plain_10uv`, judged
+  at ss_cold, would miss. This stands in `signoff/pending` (crossings_quant).
 
 ## Ports
 

@@ -144,6 +144,16 @@ named where it was a bench of the project.
   int1 drifts to about +0.19 V before the presets, and four presets reached only -0.41 V. Six
   presets now reach -0.71 V and eight reach +0.81 V, so each step starts at the limit that its
   first kick drives the output towards.
+- **Settling read 1.51% at ff_hot from a race in the bench.** `int1_settle` on the compact int1
+  read 0.19% at tt and 1.51% at ff_hot with CHOP low, both figures steady into the next phase 1,
+  and the same deck on Magic's unjoined netlist read 0.129%. The bench switched D and DB on the
+  CLK edge, while P2 was still high. FD and FN follow D within a nanosecond, so a bottom plate
+  moved towards the next cycle's reference before its top plate had left the summing node, and
+  the copy under test and its reference copy caught different parts of that charge (a 4 mV
+  difference in phase 1 before the negative step, waveforms of the ff_hot run). In the modulator
+  D changes only after CLKQ, which rises with P1. The bench now changes D and DB a quarter period
+  into phase 1, and the errors read 0.0035% to 0.016% (CHOP low, `signoff sim signoff/int1.toml
+  int1_settle` at tt, ss_cold and ff_hot).
 
 ## Layout
 
@@ -276,6 +286,22 @@ named where it was a bench of the project.
   point; a false point sits near a rail. The guard of `int1_offset` and the same guard of
   `ota1_noise`, which the trim bench runs on each sample, now stop at 50 mV, and all 20 samples
   at ff_hot read within -0.54 mV to +0.68 mV (`signoff sim ... int1_offset --corner ff_hot`).
+- **Chopper toggles skipped in the settling run.** In the crossings run, `int1_settle` at
+  ff_hot_low (ff, 1.62 V, 85 C) read 0.63% with CHOP high, because the reference copy had
+  skipped a toggle before its negative step and met it in the other chopper state. Both copies
+  also skipped toggles elsewhere, at ss_hot too. The saved time points showed ngspice taking
+  one step of about 0.5 ns across the edges of P2, n1 and tk at the default reltol of 1e-3, and
+  the toggle flip-flop's master latch landing in the other state within that step. At reltol
+  1e-4 no toggle is skipped, so `int1_settle` now runs at 1e-4 and stops with an error when its
+  two copies meet a step in opposite chopper states. The same runs showed a small real margin:
+  the slave's new state reached the master's input 30 ps to 80 ps after tk passed 90% of the
+  supply (`clkgen_check` at ff_hot_low). The master now takes that state through two inverters
+  of 1 um long devices, and `clkgen_check` prints the margin as `toggle_hold_ns` (0.57 ns at
+  ff_hot, 0.70 ns at tt, 0.78 ns at ff_hot_low), held at 0.3 ns or more by the row
+  `toggle_hold`. One skipped toggle had put the negative step of the ss_hot run in the other
+  chopper state, where it read 0.124%. With CHOP raised a cycle later, so that the negative step
+  falls in that state at reltol 1e-4, it reads 0.0003% (ngspice on the ss_hot deck of the
+  crossings run), so neither chopper state settles slowly.
 - **Planted chopper fault not counted as caught.** `int1_loop` stopped with an error on an
   inverted loop, so under the chopper fault `pm_ota1` had no value, and signoff counts a fault as
   caught only when a row's value goes from pass to fail. An inverted loop is positive feedback,
