@@ -262,11 +262,14 @@ bench or run that covers it. "CI" is the run named in the README's results.
    * - DR21
      - serious
      - A chopped-offset bench cannot resolve 50 uV at the loop benches' tolerance.
-     - ``int1_chop_offset`` reads the drift of int1's output over 64 cycles at reltol 1e-6 and
-       chgtol 1e-16, with known inputs for its resolution. It resolves a change of 25 uV
-       within 1 uV, but the chopped integrator's leak at each toggle leaves -88 uV to -129 uV
-       on the matched circuit, so no row judges it yet.
-     - Open, in ``signoff/pending`` (chop_offset). One run takes 20 to 25 minutes.
+     - ``int1_chop_offset`` fits int1's output change over 46 cycles at reltol 1e-6 and chgtol
+       1e-16, after 40 cycles of start-up, against the output level in each class of chopper
+       state and D, which removes the toggle leak and any gain difference between the states.
+       Known inputs of +-25 uV and +-50 uV read within 0.1 uV (schematic, tt); the matched
+       circuit reads -13.0 uV, set by the input-short switch.
+     - The rows ``chop_offset`` and ``chop_resolution`` in ``benches/chop_offset.toml``
+       (``make chop-offset``), outside CI because a run takes 22 to 43 minutes; not run in
+       full, in ``signoff/pending`` (chop_offset).
    * - DR22
      - serious
      - cal and sinc3 had no PD input, so a power-down during a search ends with a wrong code.
@@ -292,10 +295,16 @@ bench or run that covers it. "CI" is the run named in the README's results.
        262.26 uA to 262.29 uA. The benches now simulate the joined extraction
        (``scripts/merge_fingers.py``, matched by signoff against the schematic) with the
        10 ns limit, and ``dsm_pd_chop`` is one run a corner for both modes. On the circuit with
-       the choppers and the power-down the same settings give 29.8 minutes for ``dsm_dc`` and
-       43.1 minutes for ``dsm_pd_chop`` at tt (``signoff sim``, machine shared), over the aim.
-     - CI time and its longest run, recorded in the README. Open, in ``signoff/pending``
-       (run_time).
+       the choppers and the power-down the same settings gave 29.8 minutes for ``dsm_dc`` and
+       43.1 minutes for ``dsm_pd_chop`` at tt. ``rusage`` over the first 8 us showed the same
+       time points as before and each one about 1.4 times dearer, most of them at the phase
+       edges. KLU in place of the default sparse solver took a third off each point with the
+       same figures to the last printed digit (ones 0.744792, against_int2 0, idd 275.544 uA
+       and 275.545 uA at tt), and the whole-circuit, settling and step benches now set it:
+       ``dsm_dc`` at ss_cold took 14.7 minutes and ``dsm_pd_chop`` at tt 18.1 minutes on a
+       shared machine. The device bypass would take a further sixth but moved one decision,
+       so it is not used.
+     - CI time and its longest run, recorded in the README.
    * - DR25
      - serious
      - The drawn int1 was 0.29 mm2 with about 340 fF of wiring on each summing node, and its
@@ -333,8 +342,12 @@ bench or run that covers it. "CI" is the run named in the README's results.
    * - DR28
      - minor
      - ``doc/crossings.md`` mixes runs of two layouts.
-     - Not run again yet on the final circuit and layout.
-     - Open, in ``signoff/pending`` (crossings).
+     - ``make crossings`` run again on the circuit and layout with the choppers, the power-down,
+       the compact int1 and the toggle hold fix, with int1_settle at reltol 1e-4. Its report now
+       lists only the figures that the benches echo.
+     - ``doc/crossings.md``: int1's settling within 0.032% at every crossing in both chopper
+       states. The dual strong-arm's trail at four crossings stands in ``signoff/pending``
+       (crossings_quant).
    * - DR29
      - serious
      - Benches retype int1's switch and capacitor network, and the copies have drifted.

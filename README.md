@@ -40,9 +40,9 @@ corner (both step signs, both phases, both chopper states) lists them all. Rows 
 <!-- results table: written by scripts/results_table.py -->
 | row | of | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | specification | at least 78 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
-| sndr_stretch | specification | stretch, at least 84 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
-| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.86, 81.29 deg | 66.1, 75.28 deg | schematic | int1_loop |
+| sndr | specification | at least 78 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
+| sndr_stretch | specification | stretch, at least 84 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
+| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.83, 81.32 deg | 66.14, 75.26, 66.14 deg | schematic | int1_loop |
 | pm_ota2 | specification | at least 55 deg | 68.03, 82.03 deg | 69.97, 85.58 deg | 66.5, 79.28 deg | schematic | int2_loop |
 | pm_cm1 | specification | at least 50 deg | 97.84, 97.05 deg | 96.46, 96.28 deg | 100.4, 99.63 deg | schematic | int1_loop |
 | pm_cm2 | specification | at least 50 deg | 96.6, 96.76 deg | 94.3, 94.88 deg | 101.6, 102.2 deg | schematic | int2_loop |
@@ -51,9 +51,9 @@ corner (both step signs, both phases, both chopper states) lists them all. Rows 
 | ones_tt | specification | 0.725 to 0.775, at tt | 0.7448 |  |  | extracted int1 | dsm_dc |
 | ones | specification | 0.725 to 0.775 | 0.7448 | 0.7552 | 0.75 | extracted int1 | dsm_dc |
 | idd | specification | at most 560 uA, at tt | 275.5 uA |  |  | extracted int1 | dsm_dc |
-| offset_trimmed | specification | -1 to 1 mV, 20 samples | no value in this run |  |  | model and logic | trim |
-| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | no value in this run |  |  | model and logic | trim |
-| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.75 |  |  | model | model |
+| offset_trimmed | specification | -1 to 1 mV, 20 samples | -0.2346 to 0.1805 mV | -0.2011 to 0.2287 mV | -0.2664 to 0.2738 mV | model and logic | trim |
+| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | model and logic | trim |
+| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.7448 |  |  | model | model |
 | cal_bench | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_reset | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_route | specification | at most 0, at tt | 0 |  |  | routed logic | cal_flow |
@@ -62,39 +62,35 @@ corner (both step signs, both phases, both chopper states) lists them all. Rows 
 | cal_setup_fast | specification | at least 0 ns, at tt | 19.5 ns |  |  | routed logic | cal_flow |
 | cal_hold_fast | specification | at least 0 ns, at tt | 0.156 ns |  |  | routed logic | cal_flow |
 | decisions | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_dc |
-| idd_pd | own | at most 1 uA, at tt | 0.1166 uA |  |  | extracted int1 | dsm_pd_chop |
-| ones_chop | own | 0.725 to 0.775 | 0.75 | 0.75 | 0.7552 | extracted int1 | dsm_pd_chop |
+| idd_pd | own | at most 1 uA, at tt | 0.1167 uA |  |  | extracted int1 | dsm_pd_chop |
+| ones_chop | own | 0.725 to 0.775 | 0.7448 | 0.75 | 0.75 | extracted int1 | dsm_pd_chop |
 | decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
-| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | no value in this run |  |  | none | int1_offset |
-| ota1_thermal | own | at most 8 uV | 5.932 uV | 5.382 uV | 6.639 uV | schematic | ota1_noise |
-| ota1_flicker | own | at most 8 uV | 6.367 uV | 6.23 uV | 6.654 uV | schematic | ota1_noise |
+| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | schematic | int1_offset |
+| ota1_thermal | own | at most 8 uV | 5.925 uV | 5.363 uV | 6.642 uV | schematic | ota1_noise |
+| ota1_flicker | own | at most 8 uV | 6.36 uV | 6.206 uV | 6.66 uV | schematic | ota1_noise |
 | bootsw_over | own | at most 0.5 ns | 0 ns | 0 ns | 0 to 0.45 ns (7 values) | schematic | bootsw_stress |
 | quant_vs_plain_1mv | own | at least 0 ns, at ss_cold |  | 0.05769 ns |  | schematic | quant_compare |
 | quant_vs_plain_10uv | own | at least 0 ns, at ss_cold |  | 0.2298 ns |  | schematic | quant_compare |
-| trim_step_min | own | at least 0.5 LSB | 0.9996 LSB | 0.9996 LSB | 0.999 LSB | schematic | trim_array |
+| trim_step_min | own | at least 0.5 LSB | 0.9997 LSB | 0.9996 LSB | 0.9992 LSB | schematic | trim_array |
 | trim_step_max | own | at most 1.5 LSB | 1.001 LSB | 1 LSB | 1 LSB | schematic | trim_array |
-| trim_zero | own | -0.25 to 0.25 mV | 0.0002968 mV | 0.0002575 mV | -0.0001582 mV | schematic | trim_array |
-| sndr_goal | own | at least 0 dB | -0.24 dB | 1.05 dB | -0.88 dB | model | model |
-| sndr_chop_goal | own | at least 0 dB | 0.28 dB | 1.15 dB | -0.25 dB | model | model |
-| settle | specification | at most 0.1 %, at ss_cold |  | 0.0179, 0.02268, 0.004764, 0.01285 % |  | extracted int1 | int1_settle |
-| settle_goal | own | at most 0.05 % | 0.003086, 0.1898, 0.002482, 0.0009382 % | 0.0179, 0.02268, 0.004764, 0.01285 % | 0.005804, 1.511, 0.001791, 0.2329 % | extracted int1 | int1_settle |
+| trim_zero | own | -0.25 to 0.25 mV | 0.000274 mV | 0.0002264 mV | -0.0001122 mV | schematic | trim_array |
+| sndr_goal | own | at least 0 dB | 1.34 dB | 1.41 dB | 0.6 dB | model | model |
+| sndr_chop_goal | own | at least 0 dB | 1.47 dB | 1.55 dB | 0.34 dB | model | model |
+| toggle_hold | own | at least 0.3 ns | 0.6963, 0.865 ns | 0.9768, 1.273 ns | 0.5652, 0.668 ns | schematic | clkgen_check |
+| settle | specification | at most 0.1 %, at ss_cold |  | 0.01831, 0.01608, 0.004897, 0.01241 % |  | extracted int1 | int1_settle |
+| settle_goal | own | at most 0.05 % | 0.003281, 0.01304, 0.002362, 0.01408 % | 0.01831, 0.01608, 0.004897, 0.01241 % | 0.007044, 0.004152, 0.001527, 0.004025 % | extracted int1 | int1_settle |
 | area | own | at most 80000 um2 | 7.891e+04 um2 |  |  | layout of int1 | int1 |
 
-Figures from CI, `.ci/run` on commit b2faade in a fresh clone with an empty HOME, which ended in SIGNOFF OPEN for int1 and SIGNOFF FAIL for dsm. int1_offset stopped on its mismatch sample 15 at ff_hot (a guard since mended, see the failure notes), so int1_offset_range, offset_trimmed and offset_untrimmed have no value in that run, and the planted chopper fault was not counted as caught (also mended).
+Figures from CI on commit 2c75d3c (.ci/run in a fresh clone, empty HOME, 2,907 s on 8 cores).
 <!-- end of results table -->
 
-In that CI run (4,171 s on 8 cores, against an aim of 30 minutes) the longest single runs were
-`dsm_pd_chop` at tt and ss_cold (45 minutes each) and `dsm_dc` at ss_cold (41 minutes), with
-nine whole-circuit and settling runs of 25 to 45 minutes side by side on the 8 cores. int1
-ended in SIGNOFF OPEN with only `settle_goal` open. dsm ended in SIGNOFF FAIL on two items,
-both mended after the run and checked by single-bench runs, not by a second whole CI run:
-`int1_offset` stopped on one mismatch sample at ff_hot on a guard meant for false DC points, and
-the planted chopper fault left `pm_ota1` without a value instead of failing it (failure notes).
-After the mend (the same guard of `ota1_noise`, which the trim bench runs on each sample, too),
-`int1_offset` at ff_hot reads all 20 samples within -0.54 mV to +0.68 mV, the trim bench at
-ff_hot leaves -0.24 mV to +0.24 mV after the search, and under the chopper fault `pm_ota1` reads
--112.6 degrees at tt (`signoff sim` of each bench). Every other item of dsm passed or
-stands in `signoff/pending`.
+In that CI run both configurations ended in SIGNOFF PASS, with the two items of
+`signoff/pending` printed (the chopped offset's rows, which run outside CI, and the dual
+strong-arm's trail at four crossings). It took 2,907 s on 8 cores against an aim of 30 minutes.
+The longest single runs were `int1_settle` (31 to 32 minutes at each corner), `dsm_dc` (28 to
+29 minutes) and `dsm_pd_chop` (25 to 26 minutes), nine runs side by side with the other benches
+and two simulations of other work on the 8 cores. Each of those runs takes 14 to 18 minutes on
+a less loaded machine (Run time). The run-time aim stands in `signoff/pending` (run_time).
 
 ## Modes
 
@@ -116,18 +112,39 @@ fs/2. Ci1 stays outside every chopper, so int1's charge balance does not change.
 The choppers cost 8% of ota1's crossover at ss_cold, so the tail now carries 112 uA and each
 folding source 92 uA, and ota1 draws about 184 uA. C1 and C2 are non-overlapping by 0.31 ns at
 tt, 0.47 ns at ss_cold and 0.23 ns at ff_hot, and toggle 0.85 ns after P2 falls at tt
-(`clkgen_check`, schematic, `signoff sim` at each corner). Raise CHOP after the supply is up, or
-hold PD through the ramp, because PD resets the toggle flip-flop and sets its first state.
+(`clkgen_check`, schematic, CI). The toggle flip-flop's master takes the slave's new state
+0.57 ns or more after its own gate has closed (`toggle_hold_ns`, 0.57 ns at ff_hot). Raise CHOP
+after the supply is up, or hold PD through the ramp, because PD resets the toggle flip-flop and
+sets its first state.
 
 int2 samples int1's output at the end of phase 1, just after a toggle. `int1_settle` prints that
 sample's distance from a reference copy whose phase 1 is held one period longer
-(`sampled_err_pct`): 0.0036% and 0.0171% with CHOP high at ss_cold on the schematic.
+(`sampled_err_pct`): 0.0072% and 0.0215% with CHOP high at ss_cold on the extracted int1 (CI).
+Its settling error at the end of phase 2 is at most 0.0183% at the three corners in both CHOP
+states (rows `settle` and `settle_goal`, CI) and at most 0.032% at every crossing.
 
-The chopped offset is not judged yet. `int1_chop_offset` reads int1's output drift over 64
-cycles at reltol 1e-6 and resolves a change of 25 uV within 1 uV, but the chopped integrator
-loses about 9e-4 of its output at each toggle, and that leak reads -88 uV to -129 uV on the
-matched circuit. One run takes 20 to 25 minutes. This stands in `signoff/pending` with the drift
-table that waits on it.
+`int1_chop_offset` reads int1's offset in chop mode from its output over 46 cycles at reltol
+1e-6, after 40 cycles for the common-mode loops to settle. D follows a pattern that meets each
+pair of chopper state and D at two output levels, and each such class's change over a cycle is
+fitted against the output level, so the leak of about 1e-3 of the output at each toggle and a
+gain that differs between the chopper states both drop out. A run with a known input fits
+twice, first with no input and then with the known one.
+
+| known input | read against the same run's zero | error | run time |
+|---|---|---|---|
+| +25 uV | 25.05 uV | +0.05 uV | 42.7 min |
+| -25 uV | -24.99 uV | +0.01 uV | 41.3 min |
+| -50 uV | -49.90 uV | +0.10 uV | 41.6 min |
+| +50 uV | 49.99 uV | -0.01 uV | 43.3 min |
+
+These are `signoff sim` runs on the matched schematic at tt, the +50 uV one before the toggle
+flip-flop's hold fix. The matched circuit itself reads -13.0 uV with no input, and +0.42 uV with
+int1's input-short switch (XSHORT, a bootstrapped switch across the two bottom plates) taken
+out, so that switch sets the matched residual. A run takes 22 to 43 minutes, so the rows
+(`chop_offset`, every mismatch sample within 50 uV, 20 samples a corner; `chop_resolution`,
+each known input within 5 uV) stand in `benches/chop_offset.toml` for `make chop-offset`,
+outside CI. That target and the drift table (`make drift`) have not been run, and the item
+stands in `signoff/pending`.
 
 ### Power-down
 
@@ -142,10 +159,10 @@ measured supply (`benches/ibias_mirror.inc`), as the chip's bias generator would
 
 `dsm_pd_chop` runs the whole modulator from the supply ramp with PD high, prints `idd_pd_ua`,
 then drops PD with CHOP high and a +300 mV input and counts the ones over cycles 65 to 256 after
-PD falls, with `against_int2` and the supply current in chop mode. In CI (commit b2faade, joined
+PD falls, with `against_int2` and the supply current in chop mode. In CI (commit 2c75d3c, joined
 extraction of int1) it read 0.117 uA, 0.059 uA and 8.17 uA with PD high at tt, ss_cold and
-ff_hot, then ones densities of 0.750, 0.750 and 0.755 with no decision against int2, and
-278.3 uA at tt in chop mode, 2.8 uA over `dsm_dc` with CHOP low. At ff_hot the power-down
+ff_hot, then ones densities of 0.745, 0.750 and 0.750 with no decision against int2, and
+278.4 uA at tt in chop mode, 2.8 uA over `dsm_dc` with CHOP low. At ff_hot the power-down
 current is leakage, most of it in clkgen's wide drivers and the quantizer (a per-block split on
 the schematic gave 5.4 uA and 2.3 uA).
 
@@ -232,7 +249,10 @@ The three short runs ran side by side, and the whole runs on a machine shared wi
 other runs. KLU gives the same figures to the last printed digit, so every whole-circuit bench
 and the settling and step benches set it. The device bypass moved one decision of 192, so it is
 not used. With KLU, `dsm_dc` at ss_cold took 14.7 minutes and `dsm_pd_chop` at tt 18.1 minutes
-(`signoff sim`, machine shared), against 41 and 45 minutes in the last CI run.
+(`signoff sim`, machine shared), against 41 and 45 minutes in the CI run of commit b2faade. In
+the CI run of the results above, with nine long runs and two other simulations on the 8 cores,
+the same benches took 25 to 29 minutes, and `int1_settle`, which now runs at reltol 1e-4 so that
+the chopper toggles are resolved, 31 to 32 minutes.
 
 ## Crossings
 
@@ -297,8 +317,8 @@ as schematics add their estimated wire loads from outside, by hierarchical node 
 `model/dsm_model.sv` is a real-number SystemVerilog model of the loop, one update a clock period.
 Both integrators are delaying, with the pole and gain that charge balance gives at finite OTA
 gain. int1 slews and then settles linearly within its window. At the input the model adds the
-sampled noise of Cs1 and the trim array (8kT/Cs1 a sample, as the noise budget takes it, with
-the trim array's charge on Cs1's top plates), ota1's thermal noise as white samples, its flicker
+sampled noise of int1's switch and capacitor network (an estimate from `.noise`), ota1's
+thermal noise as white samples, its flicker
 noise as a sum of eleven seeded first-order sections from 1 Hz to 100 kHz, the input offset and
 the trim of the current code. In chop mode ota1's offset and flicker change sign each period,
 since they sit between the choppers, and a residual offset of the choppers' injection can be
@@ -316,6 +336,8 @@ through signoff's header and netlist:
   settling window is the one that gives that step the error of the fitted tail;
 - ota1's in-band thermal and flicker noise from the `ota1_noise` deck (the thermal figure is an
   estimate from `.noise`);
+- the sampled noise of int1's network from `benches/int1_sampled_noise.sp`, an estimate from
+  `.noise` of `int1_network` in each phase with the phases held;
 - the trim step from the array's bit weights (`benches/trim_weights.sp`).
 
 It then runs a -6 dBFS 1 kHz sine over 131,072 cycles after 1,024 to settle, once with CHOP low
@@ -330,24 +352,30 @@ model over DC inputs from -1.0 to +1.0 of full scale at the three corners and wr
 | a1, a2, b2 | 0.2523, 0.2500, 0.1250 | 0.2521, 0.2528, 0.1264 | 0.2526, 0.2473, 0.1236 |
 | Cs1 | 2.129 pF | 2.385 pF | 1.887 pF |
 | ota1, ota2 DC gain | 68.9 dB, 64.6 dB | 69.9 dB, 66.5 dB | 65.4 dB, 60.1 dB |
-| int1 slew rate (differential), time constant | 53.0 V/us, 7.09 ns | 23.4 V/us, 9.38 ns | 69.2 V/us, 9.21 ns |
-| int1 settling window (model), phase 2 | 154.7 ns, 186.2 ns | 151.2 ns, 182.8 ns | 166.0 ns, 187.8 ns |
-| sampled noise, Cs1 and trim array, in band (8kT/Cs1 bound) | 12.45 uV | 10.90 uV | 14.31 uV |
-| ota1 thermal (estimate from .noise), flicker in band | 5.93 uV, 6.37 uV | 5.38 uV, 6.23 uV | 6.64 uV, 6.65 uV |
+| int1 slew rate (differential), time constant | 53.6 V/us, 7.07 ns | 23.4 V/us, 9.38 ns | 69.2 V/us, 9.22 ns |
+| int1 settling window (model), phase 2 | 154.6 ns, 186.2 ns | 151.2 ns, 182.8 ns | 166.0 ns, 187.8 ns |
+| sampled noise of int1's network, in band (estimate from .noise) | 8.10 uV | 6.98 uV | 9.47 uV |
+| ota1 thermal (estimate from .noise), flicker in band | 5.93 uV, 6.36 uV | 5.36 uV, 6.21 uV | 6.64 uV, 6.66 uV |
 | trim step | 0.503 mV | 0.542 mV | 0.465 mV |
-| int1, int2 peak at -6 dBFS (differential) | 0.411 V, 0.175 V | 0.413 V, 0.178 V | 0.415 V, 0.176 V |
-| SNDR, CHOP low | 80.76 dB | 82.05 dB | 80.12 dB |
-| SNDR, CHOP high | 81.28 dB | 82.15 dB | 80.75 dB |
+| int1, int2 peak at -6 dBFS (differential) | 0.411 V, 0.175 V | 0.412 V, 0.178 V | 0.414 V, 0.174 V |
+| SNDR, CHOP low | 82.34 dB | 82.41 dB | 81.60 dB |
+| SNDR, CHOP high | 82.47 dB | 82.55 dB | 81.34 dB |
 
-All from `signoff sim signoff/dsm.toml model` on this circuit, with the fingers of the
-extracted int1 joined, the run that CI repeats. a1 includes the extraction's wiring across the
+All from the model bench in CI on commit 2c75d3c, with the fingers of the extracted int1
+joined. a1 includes the extraction's wiring across the
 plates of Cs1 and of Ci1. The largest step in normal operation,
 0.225 V, stays near int1's linear range (slew rate times time constant, 0.22 V to 0.64 V), so
-its settling leaves mostly a gain error. The sampled-noise line still counts 8kT/Cs1 a sample,
-as the noise budget does; the two phases of a differential integrator give about 4kT/Cs1 in the
-usual analysis, so the model's SNDR is a low estimate, and the `.noise` estimate of each phase
-is not built yet (`signoff/pending`). Chopping moves ota1's flicker out of the band and gains
-0.1 dB to 0.6 dB. The sweep of the previous circuit kept the ones density within 0.0003 of the
+its settling leaves mostly a gain error. ngspice has no periodic noise analysis, so the sampled
+noise is an estimate. The noise deck runs `.noise` on `int1_network` in each phase with the
+phases held (phase 1 reads the charge the top plates keep, phase 2 the charge passed to Ci1 with
+the summing nodes held, since ota1's own noise is in its thermal line), integrates each density
+to the charge variance at the end of the phase and refers it to the input through Cs1. Each
+phase gives close to 2kT/Cs1 a sample, about 4kT/Cs1 in all, where the model first took the
+bound of 8kT/Cs1, which counted both phases twice. That change alone raised the model's SNDR by
+0.4 dB to 1.6 dB (design review, DR26). Chopping moved the SNDR by +0.13 dB at tt, +0.14 dB at
+ss_cold and -0.26 dB at ff_hot in this run. ota1's flicker (6.4 uV in band at tt) is one of
+several noise lines of similar size (sampled 8.1 uV, thermal 5.9 uV), so taking it out of the
+band gains little. The sweep of the previous circuit kept the ones density within 0.0003 of the
 ideal from -0.95 to +0.95 of full scale at every corner, and int2 reached the model's 0.7 V
 limit only at 0.95 of full scale and beyond (`doc/model_sweep.md`, not run again on this
 circuit).

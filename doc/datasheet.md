@@ -56,9 +56,9 @@ only, parallel fingers joined) with every other block as a schematic. The corner
 <!-- results table: written by scripts/results_table.py -->
 | row | of | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | specification | at least 78 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
-| sndr_stretch | specification | stretch, at least 84 dB | 80.76 dB | 82.05 dB | 80.12 dB | model | model |
-| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.86, 81.29 deg | 66.1, 75.28 deg | schematic | int1_loop |
+| sndr | specification | at least 78 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
+| sndr_stretch | specification | stretch, at least 84 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
+| pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.83, 81.32 deg | 66.14, 75.26, 66.14 deg | schematic | int1_loop |
 | pm_ota2 | specification | at least 55 deg | 68.03, 82.03 deg | 69.97, 85.58 deg | 66.5, 79.28 deg | schematic | int2_loop |
 | pm_cm1 | specification | at least 50 deg | 97.84, 97.05 deg | 96.46, 96.28 deg | 100.4, 99.63 deg | schematic | int1_loop |
 | pm_cm2 | specification | at least 50 deg | 96.6, 96.76 deg | 94.3, 94.88 deg | 101.6, 102.2 deg | schematic | int2_loop |
@@ -67,9 +67,9 @@ only, parallel fingers joined) with every other block as a schematic. The corner
 | ones_tt | specification | 0.725 to 0.775, at tt | 0.7448 |  |  | extracted int1 | dsm_dc |
 | ones | specification | 0.725 to 0.775 | 0.7448 | 0.7552 | 0.75 | extracted int1 | dsm_dc |
 | idd | specification | at most 560 uA, at tt | 275.5 uA |  |  | extracted int1 | dsm_dc |
-| offset_trimmed | specification | -1 to 1 mV, 20 samples | no value in this run |  |  | model and logic | trim |
-| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | no value in this run |  |  | model and logic | trim |
-| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.75 |  |  | model | model |
+| offset_trimmed | specification | -1 to 1 mV, 20 samples | -0.2346 to 0.1805 mV | -0.2011 to 0.2287 mV | -0.2664 to 0.2738 mV | model and logic | trim |
+| offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | model and logic | trim |
+| ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.7448 |  |  | model | model |
 | cal_bench | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_reset | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_route | specification | at most 0, at tt | 0 |  |  | routed logic | cal_flow |
@@ -78,25 +78,26 @@ only, parallel fingers joined) with every other block as a schematic. The corner
 | cal_setup_fast | specification | at least 0 ns, at tt | 19.5 ns |  |  | routed logic | cal_flow |
 | cal_hold_fast | specification | at least 0 ns, at tt | 0.156 ns |  |  | routed logic | cal_flow |
 | decisions | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_dc |
-| idd_pd | own | at most 1 uA, at tt | 0.1166 uA |  |  | extracted int1 | dsm_pd_chop |
-| ones_chop | own | 0.725 to 0.775 | 0.75 | 0.75 | 0.7552 | extracted int1 | dsm_pd_chop |
+| idd_pd | own | at most 1 uA, at tt | 0.1167 uA |  |  | extracted int1 | dsm_pd_chop |
+| ones_chop | own | 0.725 to 0.775 | 0.7448 | 0.75 | 0.75 | extracted int1 | dsm_pd_chop |
 | decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
-| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | no value in this run |  |  | none | int1_offset |
-| ota1_thermal | own | at most 8 uV | 5.932 uV | 5.382 uV | 6.639 uV | schematic | ota1_noise |
-| ota1_flicker | own | at most 8 uV | 6.367 uV | 6.23 uV | 6.654 uV | schematic | ota1_noise |
+| int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | schematic | int1_offset |
+| ota1_thermal | own | at most 8 uV | 5.925 uV | 5.363 uV | 6.642 uV | schematic | ota1_noise |
+| ota1_flicker | own | at most 8 uV | 6.36 uV | 6.206 uV | 6.66 uV | schematic | ota1_noise |
 | bootsw_over | own | at most 0.5 ns | 0 ns | 0 ns | 0 to 0.45 ns (7 values) | schematic | bootsw_stress |
 | quant_vs_plain_1mv | own | at least 0 ns, at ss_cold |  | 0.05769 ns |  | schematic | quant_compare |
 | quant_vs_plain_10uv | own | at least 0 ns, at ss_cold |  | 0.2298 ns |  | schematic | quant_compare |
-| trim_step_min | own | at least 0.5 LSB | 0.9996 LSB | 0.9996 LSB | 0.999 LSB | schematic | trim_array |
+| trim_step_min | own | at least 0.5 LSB | 0.9997 LSB | 0.9996 LSB | 0.9992 LSB | schematic | trim_array |
 | trim_step_max | own | at most 1.5 LSB | 1.001 LSB | 1 LSB | 1 LSB | schematic | trim_array |
-| trim_zero | own | -0.25 to 0.25 mV | 0.0002968 mV | 0.0002575 mV | -0.0001582 mV | schematic | trim_array |
-| sndr_goal | own | at least 0 dB | -0.24 dB | 1.05 dB | -0.88 dB | model | model |
-| sndr_chop_goal | own | at least 0 dB | 0.28 dB | 1.15 dB | -0.25 dB | model | model |
-| settle | specification | at most 0.1 %, at ss_cold |  | 0.0179, 0.02268, 0.004764, 0.01285 % |  | extracted int1 | int1_settle |
-| settle_goal | own | at most 0.05 % | 0.003086, 0.1898, 0.002482, 0.0009382 % | 0.0179, 0.02268, 0.004764, 0.01285 % | 0.005804, 1.511, 0.001791, 0.2329 % | extracted int1 | int1_settle |
+| trim_zero | own | -0.25 to 0.25 mV | 0.000274 mV | 0.0002264 mV | -0.0001122 mV | schematic | trim_array |
+| sndr_goal | own | at least 0 dB | 1.34 dB | 1.41 dB | 0.6 dB | model | model |
+| sndr_chop_goal | own | at least 0 dB | 1.47 dB | 1.55 dB | 0.34 dB | model | model |
+| toggle_hold | own | at least 0.3 ns | 0.6963, 0.865 ns | 0.9768, 1.273 ns | 0.5652, 0.668 ns | schematic | clkgen_check |
+| settle | specification | at most 0.1 %, at ss_cold |  | 0.01831, 0.01608, 0.004897, 0.01241 % |  | extracted int1 | int1_settle |
+| settle_goal | own | at most 0.05 % | 0.003281, 0.01304, 0.002362, 0.01408 % | 0.01831, 0.01608, 0.004897, 0.01241 % | 0.007044, 0.004152, 0.001527, 0.004025 % | extracted int1 | int1_settle |
 | area | own | at most 80000 um2 | 7.891e+04 um2 |  |  | layout of int1 | int1 |
 
-Figures from CI, `.ci/run` on commit b2faade in a fresh clone with an empty HOME, which ended in SIGNOFF OPEN for int1 and SIGNOFF FAIL for dsm. int1_offset stopped on its mismatch sample 15 at ff_hot (a guard since mended, see the failure notes), so int1_offset_range, offset_trimmed and offset_untrimmed have no value in that run, and the planted chopper fault was not counted as caught (also mended).
+Figures from CI on commit 2c75d3c (.ci/run in a fresh clone, empty HOME, 2,907 s on 8 cores).
 <!-- end of results table -->
 
 The offset rows of the trim search have no value in that run, because `int1_offset` stopped on
@@ -113,12 +114,14 @@ the OTA is not integrating, so the offset and flicker noise of every device that
 current leave the band. CHOP low leaves the choppers closed in their straight state. Settling
 and phase margin are judged in both states (performance table, rows settle, settle_goal,
 pm_ota1 and pm_cm1). The chopped modulator converts a +300 mV input to a ones density of
-0.750 at tt, 0.750 at ss_cold and 0.755 at ff_hot after a power-down (dsm_pd_chop in CI, commit b2faade). In the model, chopping gains 0.1 dB to 0.6 dB of SNDR
-(sndr_chop_goal).
+0.745 at tt, 0.750 at ss_cold and 0.750 at ff_hot after a power-down (dsm_pd_chop in CI, commit
+2c75d3c). The model reads 82.47 dB, 82.55 dB and 81.34 dB of SNDR with CHOP high against
+82.34 dB, 82.41 dB and 81.60 dB with CHOP low (sndr_chop_goal and sndr_goal, CI).
 
-The chopped offset is not specified yet. The offset bench resolves a change of 25 uV within
-1 uV, but the chopped integrator loses about 9e-4 of its output at each toggle, and that leak
-still reads as -88 uV to -129 uV on the matched circuit. The drift table waits on that bench.
+The chopped offset is not specified yet. The offset bench reads known inputs of +-25 uV and
++-50 uV within 0.1 uV of their values, and the matched circuit reads -13.0 uV in chop mode, set by
+the input-short switch (schematic, tt). The mismatch samples and the drift table have not been
+run.
 
 ### Power-down
 
@@ -128,13 +131,13 @@ its trim code.
 
 | quantity | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| supply current with PD high, bias current counted | 0.117 uA | 0.059 uA | 8.175 uA | extracted int1 |
-| supply current with CHOP high, after PD falls | 278.3 uA | 263.4 uA | 299.9 uA | extracted int1 |
-| ones density over cycles 65 to 256 after PD falls, +300 mV, CHOP high | 0.750 | 0.750 | 0.755 | extracted int1 |
+| supply current with PD high, bias current counted | 0.117 uA | 0.059 uA | 8.174 uA | extracted int1 |
+| supply current with CHOP high, after PD falls | 278.4 uA | 263.5 uA | 300.0 uA | extracted int1 |
+| ones density over cycles 65 to 256 after PD falls, +300 mV, CHOP high | 0.745 | 0.750 | 0.750 | extracted int1 |
 
 When PD falls, the bias and the common-mode loops settle within 64 cycles: the ones density
 counted from cycle 65 is within the row's 0.025 of 0.75, and no decision goes against int2
-(dsm_pd_chop in CI, commit b2faade). CHOP high costs 2.8 uA at tt (278.3 uA against the 275.5 uA
+(dsm_pd_chop in CI, commit 2c75d3c). CHOP high costs 2.8 uA at tt (278.4 uA against the 275.5 uA
 of `dsm_dc` with CHOP low). With PD high at ff_hot the supply current is leakage, most of it in the clock
 generator's wide drivers and the quantizer (a per-block split on the schematic gave 5.4 uA and
 2.3 uA).
@@ -165,7 +168,7 @@ been made again. The model's figures of this circuit are in the performance tabl
 ![Model output spectrum at ff_hot](model_spectrum.png)
 
 The model's output spectrum for a -6 dBFS 1 kHz sine at ff_hot, the corner with the lowest SNDR
-(80.07 dB over 131,072 cycles in that run; 80.12 dB on this circuit). The noise rises at 40 dB a decade above the
+(80.07 dB over 131,072 cycles in that run, with the sampled noise taken as 8kT/Cs1; 81.60 dB on this circuit in CI, with the `.noise` estimate). The noise rises at 40 dB a decade above the
 band, as the second-order loop shapes it.
 
 ![Ones density and int2 swing against DC input](ones_vs_input.png)
@@ -195,10 +198,10 @@ ring below (`make layout-png`).
   10 uA. Their noise is not in the model.
 - ngspice has no periodic noise analysis, so ota1's thermal and flicker noise are estimates from
   `.noise` of ota1 in its integrating-phase network, referred to the input through the top-plate
-  factor. The sampled noise of Cs1 and the trim array is taken as 8kT/Cs1 a sample, as the noise
-  budget counts it, with the trim array's charge added. That bound counts both phases' kT/C
-  twice; a `.noise` estimate of each phase is not built yet. The trim divider's own noise is
-  left out.
+  factor. The sampled noise of int1's switches, Cs1 and the trim array is an estimate from
+  `.noise` of that network in each phase with the phases held, integrated to the charge
+  variance at the end of the phase and referred to the input through Cs1, about 4kT/Cs1 a
+  sample in all. The trim divider's own noise is counted in phase 2 only.
 - The model holds the quantizer's offset at 18 mV (three times its design sigma) and each
   integrator's output within 0.7 V differential. Its quantizer has no noise or metastability. In
   chop mode it takes ota1's offset and flicker with the sign of the chopper phase and adds no
@@ -214,7 +217,7 @@ ring below (`make layout-png`).
 
 ## Open items
 
-The items that stand in `signoff/pending` are open: the project's 81 dB goal in both chopper
-states, int1's extracted settling goal of 0.05% (missed at tt and ff_hot), the chopped
-offset and its drift table, the `.noise` estimate of the sampled noise, int1's switch network
-as a subcircuit of its own, and a crossings run on this circuit.
+The items that stand in `signoff/pending` are open: the chopped offset's rows with mismatch
+samples and known inputs, which take 22 to 43 minutes a run and run outside CI, and its drift
+table; the dual strong-arm's trail behind a plain strong-arm at four crossings; and the
+25-minute aim for each CI run.

@@ -255,6 +255,23 @@ named where it was a bench of the project.
   1% of the step straddled the overshoot and the fitted ratio came out negative. The fit now
   starts after the last extremum of the error, where the tail decays monotonically, and spans
   the same factor of 8.
+- **Block runs dropped int1's network.** Once `circuits/int1.spice` held `int1_network` beside
+  int1, the model and trim benches lost the network, because `run_deck` dropped every included
+  file named after a cell that signoff's netlist brings. It now removes only those cells'
+  definitions from such a file.
+- **Sampled-noise deck with an unboosted switch.** At a DC operating point a bootstrapped
+  switch's boost capacitor holds no charge, so the held-on switch's gate sat near VDD (1.77 V at
+  tt) and its resistance was too high. The noise deck holds VDD across the boost capacitors, as
+  the off phase leaves them. The integrated variance moved from 62.7 uV to 62.1 uV a sample.
+- **Trim divider counted twice.** In phase 1 one sensing source carried both top plates'
+  current, and the trim divider, which feeds both alike, made 16% of the summed variance,
+  though it largely cancels in the difference. The deck subtracts the divider's share in
+  phase 1; phase 2 is sensed differentially and keeps it (0.4%).
+- **Trim weight of one mismatch sample off by 0.05 LSB.** With the trim benches on
+  `int1_network`, sample 1 of `trim_weights` at tt read bit 1 at 1.032 mV with 0.5 ns steps and
+  1.005 mV with 0.1 ns steps. Sample 2, and sample 1 before the change, agree within 0.004 fC.
+  The error is far below the half step that the search leaves, so the deck keeps 0.5 ns, and
+  its comment says so.
 
 ## Choppers and power-down
 
@@ -266,14 +283,15 @@ named where it was a bench of the project.
 - **Inverted loop read as stable.** With the folding chopper's cross-over pair on the wrong
   phase, ota1 inverts in one chopper state, and `int1_loop` read 250 degrees of margin and
   passed it. The bench now checks the loop's sign at 1 kHz and stops with an error.
-- **Chopped integrator leaks.** With CHOP high, int1 loses about 9e-4 of its output at every
-  toggle, so its output drift over 64 cycles depends on where the output sits, and
-  `int1_chop_offset` read -129 uV on the matched circuit with no input (-88 uV with a
-  two-window fit). A known +25 uV moved the reading by 24.1 uV, so the run resolves small
-  changes, and the error is the leak. The likely cause is the input pair's gate and Miller
-  charge, shared again between the two summing nodes when the choppers swap; it has not been
-  confirmed. Windows placed symmetrically about zero output should cancel it and are the next
-  step.
+- **Chopped offset bench read the start-up.** With CHOP high, int1 loses about 1e-3 of its
+  output at every toggle, and the first `int1_chop_offset` read -129 uV on the matched circuit
+  with no input (-88 uV with a two-window fit of that leak). With CHOP low the same deck read
+  +101 uV, so the error was not the choppers': its first window began at cycle 8, while the
+  common-mode loops were still settling from the supply ramp, and the drift over pairs of
+  cycles fell from -39 uV to -30 uV until about cycle 36. The bench now waits 40 cycles and fits
+  each class of chopper state and D against the output level, which removes the leak and any
+  gain difference between the states. The matched circuit then reads -13.0 uV, and +0.42 uV with
+  the input-short switch taken out, so the residual is that switch's (schematic, tt).
 - **Bias input switch dropped 0.33 V.** The power-down switch in series with IBIAS was first a
   standard NMOS. At ss_cold the input diode sits near 0.76 V, so that NMOS was barely on with
   its body effect and the pin had to rise to 1.09 V before the PMOS of the pair took over. A
