@@ -472,6 +472,8 @@ make layout     # draws int1 into build/gds/int1.gds
 make extracted  # extracts int1 and joins its fingers into build/extracted/int1_merged.spice
 make test       # signoff run on every configuration in signoff/, side by side
 make crossings  # block benches at the crossings of the ranges, written to doc/crossings.md
+make chop-offset  # the chopped offset, 20 mismatch samples a corner and the known inputs (hours)
+make drift      # offset drift at -20, 27 and 85 C with CHOP low and high, a few samples
 make switches   # switch on-resistance at each corner, written to doc/switches.md
 make model      # the model bench at tt: block runs, then the model's sine and DC runs
 make model-sweep  # the model over DC input at three corners, written to doc/model_sweep.md
@@ -487,8 +489,8 @@ designing, for example `signoff sim signoff/dsm.toml clkgen_check --corner ss_co
 non-overlap and early-phase lead), `signoff sim signoff/dsm.toml trim_array --corner tt` (all 64
 trim codes in about 70 s) or `signoff sim signoff/dsm.toml quant_compare --corner tt --at vin=30u`
 (both comparators at another input). `int1_offset` is one deck for one mismatch sample, so a
-trim search can call it. `signoff sim signoff/dsm.toml int1_chop_offset --corner tt --at
-known=25e-6` reads a known input difference in chop mode, and `dsm_pd_chop` runs the
+trim search can call it. `signoff sim signoff/dsm.toml int1_chop_offset --corner tt --schematic
+--at known=25e-6` reads a known input difference in chop mode (about 40 minutes), and `dsm_pd_chop` runs the
 power-down and chop modes on the whole circuit. The whole-modulator benches run at
 `reltol=1e-4`, without which a quarter of the quantizer's decisions went against int2's output. CI runs `.ci/run`, which
 installs what it needs, draws the layout, runs `make test` and prints the pending list.
