@@ -120,8 +120,9 @@ pm_ota1 and pm_cm1). The chopped modulator converts a +300 mV input to a ones de
 
 The chopped offset is not specified yet. The offset bench reads known inputs of +-25 uV and
 +-50 uV within 0.1 uV of their values, and the matched circuit reads -13.0 uV in chop mode, set by
-the input-short switch (schematic, tt). The mismatch samples and the drift table have not been
-run.
+the input-short switch (schematic, tt). The one mismatch sample run so far reads 321 uV, over
+the project's aim of 50 uV, so the chopped offset is open. The other samples and the drift table
+have not been run.
 
 ### Power-down
 
