@@ -141,9 +141,9 @@ These are `signoff sim` runs on the matched schematic at tt, the +50 uV one befo
 flip-flop's hold fix. The matched circuit itself reads -13.0 uV with no input, and +0.42 uV with
 int1's input-short switch (XSHORT, a bootstrapped switch across the two bottom plates) taken
 out (+13.9 uV with its two sides swapped), so that switch sets the matched residual. The first
-mismatch sample, with ota1, bias and the switches drawn, reads 321 uV (+2.71 mV and -2.07 mV in
-the two chopper states), far over the project's 50 uV, and its cause is not found yet (schematic,
-tt, one run). A run takes 22 to 43 minutes, so the rows
+two mismatch samples, with ota1, bias and the switches drawn, read 321 uV and 246 uV, far over
+the project's 50 uV (schematic, tt). In the first, the two toggle directions leave a net 1.6 fC a
+chopper period in Ci1, most likely the charge mismatch of the input chopper's switches. A run takes 22 to 43 minutes, so the rows
 (`chop_offset`, every mismatch sample within 50 uV, 20 samples a corner; `chop_resolution`,
 each known input within 5 uV) stand in `benches/chop_offset.toml` for `make chop-offset`,
 outside CI. That target and the drift table (`make drift`) have not been run, and the item

@@ -292,11 +292,13 @@ named where it was a bench of the project.
   each class of chopper state and D against the output level, which removes the leak and any
   gain difference between the states. The matched circuit then reads -13.0 uV, and +0.42 uV with
   the input-short switch taken out, so the residual is that switch's (schematic, tt).
-- **Chopped offset of a mismatch sample over the aim (open).** The first mismatch sample of
-  `int1_chop_offset` (seed 1, ota1, bias and the switches drawn, schematic, tt) reads 321 uV in
-  chop mode against the project's 50 uV, with +2.71 mV and -2.07 mV in the two chopper states.
-  The two states' offsets should cancel to the choppers' injection residual, and they leave
-  ten times more. The cause is not found; the item stands in `signoff/pending` (chop_offset).
+- **Chopped offset of mismatch samples over the aim (open).** The first two mismatch samples of
+  `int1_chop_offset` (seeds 1 and 2, ota1, bias and the switches drawn, schematic, tt) read
+  321 uV and 246 uV in chop mode against the project's 50 uV. In sample 1 the states read
+  +2.71 mV and -2.07 mV, +402 uV of the residual comes from phase 1, which holds the toggles,
+  and the two toggle directions leave a net 1.6 fC a chopper period in Ci1. The likely source is
+  the charge mismatch of the input chopper's four 60 um switches. No fix is tried yet; the item
+  stands in `signoff/pending` (chop_offset).
 - **Bias input switch dropped 0.33 V.** The power-down switch in series with IBIAS was first a
   standard NMOS. At ss_cold the input diode sits near 0.76 V, so that NMOS was barely on with
   its body effect and the pin had to rise to 1.09 V before the PMOS of the pair took over. A
