@@ -13,6 +13,7 @@ module cal_sim;
   localparam integer HOLD       = 64;                // cycles checked after done
   localparam integer PD_CYCLES  = 200;               // length of a power-down
   localparam integer PD_LATENCY = 2;                 // falling edges of cal's PD synchronizer
+  localparam integer CHOP_LATENCY = 2;               // falling edges before a CHOP change acts
   localparam real    RESOLUTION = 2.0 * 600.0 / COUNT;  // mV, one count
 
   logic       clk = 1'b0;
@@ -20,14 +21,16 @@ module cal_sim;
   logic       dout;
   logic       loop_dout;
   logic       pd = 1'b0;
+  logic       chop = 1'b0;
   logic [5:0] trim;
   logic       short;
   logic       done;
   real        vin = 0.0;
 
-  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .dout(loop_dout));
-  cal dut (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(pd), .trim(trim), .short(short),
-           .done(done));
+  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .chop(chop),
+                 .dout(loop_dout));
+  cal dut (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(pd), .chop(chop), .trim(trim),
+           .short(short), .done(done));
 
   // The modulator holds DOUT low while powered down.
   assign dout = loop_dout & ~pd;
@@ -86,7 +89,7 @@ module cal_sim;
   // FAILURE REPORTS
   // Each kind of failure counts once in a case, with its first occurrence printed.
   typedef enum integer {RESET_STATE, SEQUENCE, TRIAL, DECISION, NEAREST, HOLDING, POWER_DOWN,
-                        KINDS} kind_t;
+                        CHOP_CHANGE, CHOP_CODE, KINDS} kind_t;
 
   integer failures = 0;
   string  case_name;
@@ -142,6 +145,33 @@ module cal_sim;
     end
   endtask
 
+  // CHOP CHANGE
+  // CHOP moves a quarter period after a falling edge. It passes two synchronizer flops, and the
+  // third falling edge starts the search again from its reset state, before or after done, so
+  // the new search's first falling edge is the fourth.
+  task automatic change_chop(input logic level);
+    logic [5:0] code_before;
+    logic       short_before, done_before;
+    @(negedge clk);
+    #(PERIOD / 4.0);
+    chop         = level;
+    code_before  = trim;
+    short_before = short;
+    done_before  = done;
+    repeat (CHOP_LATENCY) begin
+      @(negedge clk);
+      #1;
+      if (done_before && (trim !== code_before || short !== short_before || done !== done_before))
+        report(CHOP_CHANGE, $sformatf("before CHOP acts: trim %0d, short %b, done %b", trim,
+                                      short, done));
+    end
+    @(negedge clk);
+    #1;
+    if (trim !== 6'd32 || short !== 1'b1 || done !== 1'b0)
+      report(CHOP_CHANGE, $sformatf("CHOP %b gave trim %0d, short %b, done %b, not a new search",
+                                    level, trim, short, done));
+  endtask
+
   // REFERENCE SEARCH
   // The bench counts DOUT at the same falling edges as the logic and repeats its decisions, so
   // every trial code and the final choice are known exactly.
@@ -190,30 +220,17 @@ module cal_sim;
     end
   endtask
 
-  // ONE CASE
+  // ONE SEARCH
+  // Checks the search that follow_search has just followed against the offset that the loop
+  // shows at the input: ota1's own offset with CHOP low, and only the choppers' residual with
+  // CHOP high.
   integer nearest, final_code, below_code, above_code, below_ones, above_ones;
   bit     counts_tied, decided;
-  real    residue;
+  real    residue, seen_mv;
   string  line;
 
-  typedef enum integer {NONE, RESET_MIDWAY, PD_MIDWAY, PD_AFTER_DONE} interrupt_t;
-
-  task automatic run_case(input string name, input real offset_mv, input interrupt_t interrupt,
-                          input integer abort_at);
-    case_name = name;
-    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
-    loop.offset_mv = offset_mv;
-
-    // search, broken by a reset or a power-down when asked
-    apply_reset();
-    if (interrupt == RESET_MIDWAY) begin
-      follow_search(abort_at);
-      apply_reset();
-    end else if (interrupt == PD_MIDWAY) begin
-      follow_search(abort_at);
-      power_down(6'd32, 1'b1, 1'b0);
-    end
-    follow_search(0);
+  task automatic check_search(input string name);
+    seen_mv = chop ? loop.chop_residual_uv * 1.0e-3 : loop.offset_mv;
 
     // done and short move together on the last falling edge
     @(posedge clk);
@@ -252,14 +269,14 @@ module cal_sim;
     // side of a half-LSB point sometimes tie.
     nearest = 0;
     for (int c = 1; c < 64; c++)
-      if (magnitude(offset_mv + trim_mv[c]) < magnitude(offset_mv + trim_mv[nearest]))
+      if (magnitude(seen_mv + trim_mv[c]) < magnitude(seen_mv + trim_mv[nearest]))
         nearest = c;
-    residue = offset_mv + trim_mv[final_code];
-    if (magnitude(residue) > magnitude(offset_mv + trim_mv[nearest]) + RESOLUTION &&
+    residue = seen_mv + trim_mv[final_code];
+    if (magnitude(residue) > magnitude(seen_mv + trim_mv[nearest]) + RESOLUTION &&
         !(counts_tied && (nearest == below_code || nearest == above_code) &&
           (final_code == below_code || final_code == above_code)))
       report(NEAREST, $sformatf("trim %0d leaves %+.3f mV, code %0d leaves %+.3f mV", final_code,
-                                residue, nearest, offset_mv + trim_mv[nearest]));
+                                residue, nearest, seen_mv + trim_mv[nearest]));
 
     // trim holds after done
     repeat (HOLD) begin
@@ -267,6 +284,34 @@ module cal_sim;
       if (trim !== final_code[5:0] || done !== 1'b1 || short !== 1'b0)
         report(HOLDING, $sformatf("after done: trim %0d, done %b, short %b", trim, done, short));
     end
+
+    line = $sformatf("%-9s %-16s offset %+8.3f mV  trim %2d  residue %+.3f mV  nearest %2d",
+                     set_name, name, seen_mv, final_code, residue, nearest);
+    line = {line, $sformatf("  counts %0d %0d", below_ones, above_ones)};
+    if (counts_tied) line = {line, "  tied"};
+    $display("%s", line);
+  endtask
+
+  // ONE CASE
+  typedef enum integer {NONE, RESET_MIDWAY, PD_MIDWAY, PD_AFTER_DONE} interrupt_t;
+
+  task automatic run_case(input string name, input real offset_mv, input interrupt_t interrupt,
+                          input integer abort_at);
+    case_name = name;
+    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
+    loop.offset_mv = offset_mv;
+
+    // search, broken by a reset or a power-down when asked
+    apply_reset();
+    if (interrupt == RESET_MIDWAY) begin
+      follow_search(abort_at);
+      apply_reset();
+    end else if (interrupt == PD_MIDWAY) begin
+      follow_search(abort_at);
+      power_down(6'd32, 1'b1, 1'b0);
+    end
+    follow_search(0);
+    check_search(name);
 
     // code kept through a later power-down
     if (interrupt == PD_AFTER_DONE) begin
@@ -278,12 +323,98 @@ module cal_sim;
                                     short));
       end
     end
+  endtask
 
-    line = $sformatf("%-9s %-16s offset %+8.3f mV  trim %2d  residue %+.3f mV  nearest %2d",
-                     set_name, name, offset_mv, final_code, residue, nearest);
-    line = {line, $sformatf("  counts %0d %0d", below_ones, above_ones)};
-    if (counts_tied) line = {line, "  tied"};
-    $display("%s", line);
+  // CHOP CASES
+  // A search after each change of CHOP, each found code checked against the offset that the
+  // chopped or plain loop shows. The codes found in the two states must differ by exactly what
+  // the two offsets predict, since every offset here lies near the middle of a code.
+  integer plain_code, plain_nearest, chopped_code, chopped_nearest;
+
+  task automatic remember_plain();
+    plain_code    = final_code;
+    plain_nearest = nearest;
+  endtask
+
+  task automatic check_chopped();
+    chopped_code    = final_code;
+    chopped_nearest = nearest;
+    if (chopped_code - plain_code != chopped_nearest - plain_nearest)
+      report(CHOP_CODE, $sformatf("codes %0d plain and %0d chopped, the offsets give %0d and %0d",
+                                  plain_code, chopped_code, plain_nearest, chopped_nearest));
+  endtask
+
+  // CHOP raised after done, then lowered after done.
+  task automatic run_chop_after_done(input string name, input real offset_mv,
+                                     input real residual_uv);
+    case_name = name;
+    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
+    loop.offset_mv        = offset_mv;
+    loop.chop_residual_uv = residual_uv;
+    chop                  = 1'b0;
+
+    apply_reset();
+    follow_search(0);
+    check_search({name, "_low"});
+    remember_plain();
+
+    change_chop(1'b1);
+    follow_search(0);
+    check_search({name, "_high"});
+    check_chopped();
+
+    change_chop(1'b0);
+    follow_search(0);
+    check_search({name, "_back"});
+    if (final_code != plain_code)
+      report(CHOP_CODE, $sformatf("code %0d after CHOP fell, %0d before it rose", final_code,
+                                  plain_code));
+  endtask
+
+  // CHOP high through reset. The synchronizer leaves reset low, so the search starts again at
+  // the third falling edge and its first edge is the fourth.
+  task automatic run_chop_from_reset(input string name, input real offset_mv,
+                                     input real residual_uv);
+    case_name = name;
+    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
+    loop.offset_mv        = offset_mv;
+    loop.chop_residual_uv = residual_uv;
+    chop                  = 1'b1;
+
+    apply_reset();
+    repeat (CHOP_LATENCY + 1) @(negedge clk);
+    #1;
+    if (trim !== 6'd32 || short !== 1'b1 || done !== 1'b0)
+      report(CHOP_CHANGE, $sformatf("CHOP high from reset gave trim %0d, short %b, done %b",
+                                    trim, short, done));
+    follow_search(0);
+    check_search(name);
+    chop = 1'b0;
+  endtask
+
+  // CHOP raised at falling edge rise_at of a plain search, then lowered at falling edge fall_at
+  // of the chopped search. Each change starts the search again from the MSB.
+  task automatic run_chop_midway(input string name, input real offset_mv, input real residual_uv,
+                                 input integer rise_at, input integer fall_at);
+    case_name = name;
+    for (int k = 0; k < KINDS; k++) reported[k] = 1'b0;
+    loop.offset_mv        = offset_mv;
+    loop.chop_residual_uv = residual_uv;
+    chop                  = 1'b0;
+
+    apply_reset();
+    follow_search(rise_at);
+    change_chop(1'b1);
+    follow_search(fall_at);
+    change_chop(1'b0);
+    follow_search(0);
+    check_search({name, "_low"});
+    remember_plain();
+
+    change_chop(1'b1);
+    follow_search(0);
+    check_search({name, "_high"});
+    check_chopped();
   endtask
 
   // Offsets a quarter step either side of the point midway between codes k and k + 1.
@@ -324,6 +455,13 @@ module cal_sim;
       run_case("pd_midway", 6.61, PD_MIDWAY, 2 * STEP + SETTLE + COUNT / 2);
       run_case("pd_rounding", -9.18, PD_MIDWAY, 6 * STEP + SETTLE + 100);
       run_case("pd_after_done", 3.02, PD_AFTER_DONE, 0);
+
+      // The residual is set far above its expected size so that the chopped code leaves
+      // mid-scale.
+      run_chop_after_done("chop_done", 3.02, -1020.0);
+      run_chop_midway("chop_midway", -5.47, 0.0, 2 * STEP + SETTLE + COUNT / 2,
+                      6 * STEP + SETTLE + 100);
+      run_chop_from_reset("chop_from_reset", 4.4, 510.0);
     end
 
     $display("end of %s: failures %0d, unknown outputs %0d", set_name, failures, unknown_outputs);

@@ -18,6 +18,10 @@ BAND = FS / (2 * OSR)
 VREF = 0.6
 SINE_CYCLES = 131072
 SINE_SKIP = 1024
+# One record's SNDR spreads by 0.3 dB to 0.5 dB (one sigma) with the noise seed at ff_hot, as
+# much as the margin over the goal there, so each mode's figure is the mean noise power of four
+# records with seeds 1 to 4.
+SEEDS = (1, 2, 3, 4)
 GOAL_DB = 81.0
 # The quantizer's offset is held at three times its design sigma of 6 mV. The loop shapes it
 # twice, so it barely moves the figures; the sine run takes it so that nothing assumes zero.
@@ -236,12 +240,25 @@ def main():
     binary = compile_model(folder, [os.path.join(ROOT, "model/tb_model.sv")])
     sine = {}
     measured = {}
+    sndr = {}
     for mode, chop in (("plain", 0), ("chop", 1)):
-        bits = os.path.join(folder, "sine.txt" if mode == "plain" else "sine_chop.txt")
-        sine[mode] = run_model(binary, dict(parameters, amplitude=0.5 * VREF, frequency=1e3,
-                                            cycles=SINE_CYCLES, skip=SINE_SKIP, bits=bits,
-                                            chop=chop), folder)
-        measured[mode] = spectrum_figures(bits)
+        noise = []
+        for seed in SEEDS:
+            name = "sine" if mode == "plain" else "sine_chop"
+            bits = os.path.join(folder, name + (".txt" if seed == 1 else "_%d.txt" % seed))
+            figures = run_model(binary, dict(parameters, amplitude=0.5 * VREF, frequency=1e3,
+                                             cycles=SINE_CYCLES, skip=SINE_SKIP, bits=bits,
+                                             chop=chop, seed=seed), folder)
+            spectrum = spectrum_figures(bits)
+            noise.append(10 ** (-spectrum["sndr_db"] / 10))
+            if seed == 1:
+                sine[mode], measured[mode] = figures, spectrum
+            else:
+                for peak in ("int1_peak_v", "int2_peak_v"):
+                    sine[mode][peak] = max(sine[mode][peak], figures[peak])
+            print("%s = %.2f" % ("sndr_record_db" if mode == "plain" else "sndr_chop_record_db",
+                                 spectrum["sndr_db"]))
+        sndr[mode] = -10 * math.log10(sum(noise) / len(noise))
     dc = run_model(binary, dict(parameters, dc=0.3, cycles=224, first=33, last=224), folder)
 
     # FIGURES
@@ -261,14 +278,15 @@ def main():
     print("sampled noise: estimate from .noise of int1_network in each phase (int1_sampled_noise)")
     print("sampled_uv = %.3f" % sampled_uv)
     print("trim_lsb_mv = %.4f" % lsb)
-    print("sndr_db = %.2f" % measured["plain"]["sndr_db"])
-    print("goal_margin_db = %.2f" % (measured["plain"]["sndr_db"] - GOAL_DB))
+    print("sndr_db = %.2f" % sndr["plain"])
+    print("goal_margin_db = %.2f" % (sndr["plain"] - GOAL_DB))
     print("amplitude = %.5f" % measured["plain"]["amplitude"])
     print("int1_peak_v = %.4f" % sine["plain"]["int1_peak_v"])
     print("int2_peak_v = %.4f" % sine["plain"]["int2_peak_v"])
-    # Chop mode: ota1's offset and flicker leave at fs/2.
-    print("sndr_chop_db = %.2f" % measured["chop"]["sndr_db"])
-    print("goal_margin_chop_db = %.2f" % (measured["chop"]["sndr_db"] - GOAL_DB))
+    # Chop mode: ota1's offset and flicker leave at 40 kHz and its odd harmonics, and int1 loses
+    # toggle_loss of its output at each toggle.
+    print("sndr_chop_db = %.2f" % sndr["chop"])
+    print("goal_margin_chop_db = %.2f" % (sndr["chop"] - GOAL_DB))
     print("ones_dc = %.6f" % dc["ones_dc"])
 
 

@@ -12,14 +12,15 @@ module trim_tb;
   logic [5:0] trim;
   logic       short;
   logic       done;
+  logic       chop = 1'b0;   // the search with CHOP high is covered by cal_sim
   integer     cycle;
   integer     trace;
   integer     ones = 0;
   integer     trial;
 
-  dsm_model loop (.clk(clk), .vin(0.0), .short(short), .trim(trim), .dout(dout));
-  cal search (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(1'b0), .trim(trim), .short(short),
-             .done(done));
+  dsm_model loop (.clk(clk), .vin(0.0), .short(short), .trim(trim), .chop(chop), .dout(dout));
+  cal search (.clk(clk), .rst_n(rst_n), .dout(dout), .pd(1'b0), .chop(chop), .trim(trim),
+             .short(short), .done(done));
 
   initial begin
     repeat (4) begin

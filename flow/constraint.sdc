@@ -23,11 +23,11 @@ set_input_delay -min 0.0 -clock clk [get_ports dout]
 set_max_delay 20.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# PD
-# PD is static and asynchronous to clk, and enters through a two-flop synchronizer, so its
-# path to the first flop gets a delay bound and no hold check.
-set_max_delay 20.0 -from [get_ports pd]
-set_false_path -hold -from [get_ports pd]
+# PD AND CHOP
+# PD and CHOP are static and asynchronous to clk, and each enters through a two-flop
+# synchronizer, so their paths to the first flop get a delay bound and no hold check.
+set_max_delay 20.0 -from [get_ports {pd chop}]
+set_false_path -hold -from [get_ports {pd chop}]
 
 # TRIM, SHORT AND DONE
 # The switch drivers must see a new trim or short code settled before the next rising

@@ -6,6 +6,7 @@ module dsm_model (
   input  real        vin,    // differential input, V
   input  logic       short,  // sampled input shorted
   input  logic [5:0] trim,
+  input  logic       chop,   // CHOP, ota1 chopped while high
   output logic       dout    // decided at the rising edge, held through phase 2
 );
 
@@ -37,8 +38,8 @@ module dsm_model (
   real offset_mv  = 0.0;     // input-referred offset of int1
   real qoffset_mv = 0.0;     // quantizer offset at int2's output
   real trim_lsb_mv = 0.5;    // ideal trim step, used without a table
-  integer chop = 0;          // 1 chops ota1: its offset and flicker change sign each period
   real chop_residual_uv = 0.0; // offset left by the choppers' charge injection, uV
+  real toggle_loss = 1.0e-3; // part of int1's output lost at each chopper toggle
   integer seed = 1;
 
   real    trim_mv [0:63];    // trim at the input for each code, mV
@@ -118,8 +119,8 @@ module dsm_model (
     void'($value$plusargs("qoffset_mv=%f", qoffset_mv));
     void'($value$plusargs("trim_lsb_mv=%f", trim_lsb_mv));
     void'($value$plusargs("seed=%d", seed));
-    void'($value$plusargs("chop=%d", chop));
     void'($value$plusargs("chop_residual_uv=%f", chop_residual_uv));
+    void'($value$plusargs("toggle_loss=%f", toggle_loss));
 
     // trim table: one "code value_mV" line for each code, else the ideal steps
     for (code = 0; code < 64; code++)
@@ -192,22 +193,37 @@ module dsm_model (
   // The quantizer decides on int2's held output as phase 1 starts. Cs1 samples the input and
   // Cs2a, Cs2b sample int1's held output in phase 1, and both integrators take their charge in
   // phase 2, with D setting the reference on Cs1 and Cs2b.
+  localparam int CHOP_HALF = 32;   // cycles between chopper toggles
   real sample1, sample2, feedback, target1, amplifier;
   logic decision;
   logic chop_phase = 1'b0;
+  int   chop_count = 0;
 
   always @(posedge clk) begin
     decision = (v2 + qoffset_mv * 1.0e-3) > 0.0;
     dout <= decision;
     feedback = decision ? vref : -vref;
 
+    // CHOPPER PHASE
+    // As in clkgen, CHOP low holds the counter and the phase, so the first toggle comes at the
+    // 32nd rising edge with CHOP high. Each toggle takes toggle_loss of int1's held output
+    // before int2 samples it.
+    if (!chop) begin
+      chop_count = 0;
+      chop_phase = 1'b0;
+    end else if (chop_count == CHOP_HALF - 1) begin
+      chop_count = 0;
+      chop_phase = ~chop_phase;
+      v1 = (1.0 - toggle_loss) * v1;
+    end else begin
+      chop_count = chop_count + 1;
+    end
+
     // ota1's offset and flicker sit between the choppers, so in chop mode they leave the
     // integrator with the sign of the chopper phase, and only the injection residual stays.
     amplifier = offset_mv * 1.0e-3 + flicker_noise();
-    if (chop != 0) begin
+    if (chop)
       amplifier = (chop_phase ? -amplifier : amplifier) + chop_residual_uv * 1.0e-6;
-      chop_phase = ~chop_phase;
-    end
     sample1 = (short ? 0.0 : vin) + trim_mv[trim] * 1.0e-3 + amplifier
             + ktc_sigma * gauss() + thermal_sigma * gauss();
     sample2 = v1;

@@ -14,15 +14,18 @@ module tb_model;
   integer first     = 33;        // ones are counted over cycles first to last, from 1
   integer last      = 224;
   integer trim_code = 32;
+  integer chop_mode = 0;         // CHOP held at this level from the first cycle
   string  bits_file;
 
   logic       clk = 1'b0;
   logic       short = 1'b0;
   logic [5:0] trim;
+  logic       chop;
   logic       dout;
   real        vin;
 
-  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .dout(dout));
+  dsm_model loop (.clk(clk), .vin(vin), .short(short), .trim(trim), .chop(chop),
+                  .dout(dout));
 
   integer fd = 0;
   integer ones = 0;
@@ -37,7 +40,9 @@ module tb_model;
     void'($value$plusargs("first=%d", first));
     void'($value$plusargs("last=%d", last));
     void'($value$plusargs("trim_code=%d", trim_code));
+    void'($value$plusargs("chop=%d", chop_mode));
     trim = trim_code[5:0];
+    chop = (chop_mode != 0);
     if ($value$plusargs("bits=%s", bits_file)) begin
       fd = $fopen(bits_file, "w");
       if (fd == 0) begin

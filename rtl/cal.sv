@@ -4,12 +4,14 @@ module cal (
   input  logic       rst_n,
   input  logic       dout,
   input  logic       pd,
+  input  logic       chop,
   output logic [5:0] trim,
   output logic       short,
   output logic       done
 );
 
   localparam logic [12:0] WAIT_LAST  = 13'd63;     // 64 cycles for the loop to settle
+  // 8192 cycles hold exactly 128 chopper periods of 64 cycles, so a chopped offset averages out.
   localparam logic [12:0] COUNT_LAST = 13'd8191;   // 8192 cycles counted
   localparam logic [13:0] HALF       = 14'd4096;
   localparam logic [2:0]  LAST_STEP  = 3'd6;
@@ -30,6 +32,8 @@ module cal (
   logic [13:0] last_ones;   // ones of the previous step
   logic [5:0]  probe;
   logic [1:0]  pd_sync;
+  logic [2:0]  chop_sync;   // two flops, then the state the search runs in
+  logic        chop_moved;
 
   // TRIAL CODE
   // Step s tries code with bit 5 - s set. The rounding count tries code + 1. When no bit was
@@ -59,6 +63,20 @@ module cal (
       pd_sync <= {pd_sync[0], pd};
   end
 
+  // CHOP SYNCHRONIZER
+  // A trim code holds only in the CHOP state in which it was found, because the trim enters
+  // outside the input chopper and ota1's offset between the choppers. Every change of the
+  // synchronized CHOP starts the search again, before or after done. The flops clear on reset,
+  // so a part that leaves reset with CHOP high starts again at the third falling edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      chop_sync <= '0;
+    else
+      chop_sync <= {chop_sync[1:0], chop};
+  end
+
+  assign chop_moved = chop_sync[2] ^ chop_sync[1];
+
   // SEARCH
   // DOUT is valid while CLK is low, so every register moves on the falling edge.
   always_ff @(negedge clk or negedge rst_n) begin
@@ -74,8 +92,9 @@ module cal (
       trim       <= 6'd32;
       short      <= 1'b1;
       done       <= 1'b0;
-    end else if (pd_sync[1] && !done) begin
+    end else if ((pd_sync[1] && !done) || chop_moved) begin
       // DOUT reads low through a power-down, so a search it breaks starts again once PD falls.
+      // A change of CHOP clears done as well, since the code found belongs to the old state.
       state      <= SETTLE;
       step       <= '0;
       cycle      <= '0;
@@ -86,6 +105,7 @@ module cal (
       last_ones  <= '0;
       trim       <= 6'd32;
       short      <= 1'b1;
+      done       <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
