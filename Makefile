@@ -61,21 +61,32 @@ datasheet: check-env
 
 # RESULTS TABLE
 # Written into the README and the datasheet from the last sign-off runs; name the run.
-RESULTS_RUN ?= the last signoff run of signoff/dsm.toml and signoff/int1.toml
+RESULTS_RUN ?= the last signoff run of signoff/dsm.toml, signoff/int1.toml and signoff/modes.toml
 .PHONY: results
 results:
-	$(PYTHON) scripts/results_table.py --run-name "$(RESULTS_RUN)" build/signoff/dsm build/signoff/int1
+	$(PYTHON) scripts/results_table.py --run-name "$(RESULTS_RUN)" build/signoff/dsm build/signoff/int1 build/signoff/modes
 
 # TESTS AND SIGN-OFF
 test: test-measure signoff
 
 # The configurations run side by side, each into its own log, which is printed when all are done.
+# Each takes its share of the machine's cores, in eighths, at least one, so that together they
+# fill the machine and no more: on more, the runs slowed each other and cost more core-minutes.
+# modes holds three whole-circuit runs, the longest of CI, so it takes three.
+CORES ?= $(shell nproc)
+SHARE_dsm = 3
+SHARE_int1 = 2
+SHARE_modes = 3
 signoff: check-env layout extracted
 	@mkdir -p build
 	@pids=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1 & pids+=($$!); \
+	  case $$name in dsm) share=$(SHARE_dsm);; int1) share=$(SHARE_int1);; modes) share=$(SHARE_modes);; \
+	    *) echo "error: no core share for $$config"; exit 1;; esac; \
+	  jobs=$$(( $(CORES) * share / 8 )); [ $$jobs -ge 1 ] || jobs=1; \
+	  echo "$$name: signoff run -j $$jobs"; \
+	  $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; \
 	for pid in $${pids[@]}; do wait $$pid || status=1; done; \
@@ -93,14 +104,21 @@ crossings: check-env layout extracted
 	$(PYTHON) scripts/crossings.py
 
 # CHOPPED OFFSET
-# 20 mismatch samples at each corner and the known inputs at tt, outside CI.
-.PHONY: chop-offset drift
+# Closed-loop chopped offset at tt, outside CI: four mismatch samples, with the seeds of
+# int1_toggle_charge's first four, and the matched circuit. chop-resolution reads the known
+# inputs on the matched circuit, two fits a run.
+.PHONY: chop-offset chop-resolution drift
 JOBS ?= 2
+CHOP_SAMPLES ?= 4
 chop-offset: check-env extracted
-	$(SIGNOFF) sim benches/chop_offset.toml int1_chop_offset -j $(JOBS)
+	$(SIGNOFF) sim benches/chop_offset.toml int1_chop_offset --corner tt --samples $(CHOP_SAMPLES) --at known=0 -j $(JOBS)
+
+chop-resolution: check-env extracted
+	$(SIGNOFF) sim benches/chop_offset.toml int1_chop_offset --corner tt --samples 0 -j $(JOBS)
 
 # OFFSET DRIFT
-# A few mismatch samples at -20, 27 and 85 C with CHOP low and high, outside CI.
+# A few mismatch samples at -20, 27 and 85 C, outside CI: int1_offset with CHOP low and the
+# toggle-charge residual with CHOP high.
 DRIFT_SAMPLES ?= 3
 drift: check-env extracted
 	$(PYTHON) scripts/drift.py --extracted --samples $(DRIFT_SAMPLES) --jobs $(JOBS)

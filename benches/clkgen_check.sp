@@ -1,4 +1,4 @@
-Clock generator non-overlap, early-phase lead, chopper phases and power-down
+Clock generator non-overlap, early-phase lead, chopper counter and phases, and power-down
 
 .param period=390.625n
 
@@ -12,10 +12,12 @@ Vshort shorts 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
 Rshort shorts short 1k
 
 * MODES
-* CHOP rises in phase 2, after CHOP low has reset the toggle, and PD rises in phase 2 near the end.
-Vchop chops 0 pwl(0 0 {1.25*period} 0 {1.25*period+1n} {vdd})
+* CHOP stays low over the first four phase 1 starts and rises in phase 2, so the counter's first
+* edge is the phase 1 at 4.5 periods and the toggles come at 35.5, 67.5, 99.5 and 131.5. PD rises
+* in phase 2 after the fourth toggle.
+Vchop chops 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
 Rchop chops chop 1k
-Vpd pds 0 pwl(0 0 {4.25*period} 0 {4.25*period+1n} {vdd})
+Vpd pds 0 pwl(0 0 {132.25*period} 0 {132.25*period+1n} {vdd})
 Rpd pds pd 1k
 
 * QUANTIZER INPUT
@@ -59,17 +61,21 @@ Cdb db 0 10f
 
 .ic v(d)=0 v(db)={vdd}
 
-.tran 0.1n {5.8*period}
-.save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb) v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) v(clkq) v(c1) v(c1b) v(c2) v(c2b) i(vdc) i(vdq)
-+ v(xc.tk) v(xc.mi)
+.save v(vdd) v(clk) v(chop) v(pd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(si) v(sib) v(ss) v(ssb)
++ v(fd) v(fdb) v(fn) v(fnb) v(d) v(db) v(clkq) v(c1) v(c1b) v(c2) v(c2b) i(vdc) i(vdq)
++ v(xc.tk) v(xc.cnt2ck) v(xc.cnt3ck) v(xc.cnt4ck) v(xc.cnt5ck) v(xc.tck)
++ v(xc.cnt1mi) v(xc.cnt2mi) v(xc.cnt3mi) v(xc.cnt4mi) v(xc.cnt5mi) v(xc.mi)
 
 .control
 set num_threads=1
-run
-let half = vecmax(v(vdd))/2
 let period = 390.625e-9
 
-* EDGES AFTER EACH CLOCK EDGE
+* PHASE EDGES
+* A short run with a 0.1 ns step limit, because the phases' slow edges need it: a 1 ns limit
+* moved a non-overlap by 0.7 ns (this bench at ff_hot, schematic).
+tran 0.1n 1.5u
+let half = vecmax(v(vdd))/2
+
 * Phase 1 ends at 2 and 3 periods (SI, then SS), phase 2 at 2.5 and 3.5 (FD, then FN).
 * Each time starts at a value that spoils the figure, because a failed meas leaves it as it was.
 foreach edge 2 2.5 3 3.5
@@ -138,26 +144,89 @@ foreach edge 2 2.5 3 3.5
   echo "lead_ns = $&leadb"
 end
 
-* CHOPPER PHASES AT THE START OF PHASE 1
-* The chopper lines toggle at 1.5, 2.5 and 3.5 periods. At 2.5 C2 turns off and C1 on, at 3.5
-* the other way. Gaps are taken between half-supply crossings of the lines.
-foreach edge 2.5 3.5
-  if $edge = 2.5
+* CHOPPER COUNTER
+* The long run takes a 10 ns step limit, which halves its time. The chopper lines and the
+* latches switch fast enough that no figure below moved by more than 30 ps against a 1 ns limit
+* (this bench at tt, schematic).
+tran 10n 52.25u
+let half = vecmax(v(vdd))/2
+let tchop = 4.25*period
+let tpd = 132.25*period
+let tstop = 52.25e-6
+
+* Count the crossings of C1 and C2 in a window, from the saved points.
+let npoint = length(time)
+let last = npoint - 1
+let before = npoint - 2
+let tnext = time[1,$&last]
+let flip1 = abs((v(c1)[1,$&last] gt half) - (v(c1)[0,$&before] gt half))
+let flip2 = abs((v(c2)[1,$&last] gt half) - (v(c2)[0,$&before] gt half))
+let flips = flip1 + flip2
+
+* C1 and C2 must stay put while CHOP is low over four phase 1 starts, and from half a period
+* after PD rises.
+let inside = (tnext gt 0.25*period) * (tnext lt tchop)
+let toggles = mean(flips*inside)*length(flips)/2
+echo "chop_low_toggles = $&toggles"
+let pdstart = tpd + 0.5*period
+let inside = (tnext gt pdstart) * (tnext lt tstop)
+let toggles = mean(flips*inside)*length(flips)/2
+echo "pd_toggles = $&toggles"
+
+* The first four toggles after CHOP rises: C1 falls, rises, falls and rises.
+let tclk = 1
+meas tran tclk when v(clk)=$&half rise=1 td=$&tchop
+let tfall1 = 1
+let trise1 = 1
+let tfall2 = 1
+let trise2 = 1
+meas tran tfall1 when v(c1)=$&half fall=1 td=$&tchop
+meas tran trise1 when v(c1)=$&half rise=1 td=$&tchop
+meas tran tfall2 when v(c1)=$&half fall=2 td=$&tchop
+meas tran trise2 when v(c1)=$&half rise=2 td=$&tchop
+let ttoggle = vector(4)
+let ttoggle[0] = tfall1
+let ttoggle[1] = trise1
+let ttoggle[2] = tfall2
+let ttoggle[3] = trise2
+if tclk > tpd | vecmax(ttoggle) > tpd
+  echo "error: the clock or a chopper toggle did not run before PD rose"
+  quit 1
+end
+let cycle = floor((tfall1 - tclk)/period) + 1
+echo "first_toggle_cycle = $&cycle"
+let cycles = floor((trise1 - tfall1)/period + 0.5)
+echo "toggle_cycles = $&cycles"
+let cycles = floor((tfall2 - trise1)/period + 0.5)
+echo "toggle_cycles = $&cycles"
+let cycles = floor((trise2 - tfall2)/period + 0.5)
+echo "toggle_cycles = $&cycles"
+
+* Each toggle against the phases around it, within 30 ns after a phase 1 start. Gaps are taken
+* between half-supply crossings of the lines.
+foreach k 0 1 2 3
+  let ttog = ttoggle[$k]
+  let ahead = ttog - tclk
+  let window = tclk + floor(ahead/period)*period - 10e-9
+  let late = window + 40e-9
+  if ahead < 0 | ttog > late
+    echo "error: a chopper toggle fell outside the start of phase 1"
+    quit 1
+  end
+  if $k = 0 | $k = 2
+    set off = ( c1 c1b )
+    set on = ( c2 c2b )
+  else
     set off = ( c2 c2b )
     set on = ( c1 c1b )
   end
-  if $edge = 3.5
-    set off = ( c1 c1b )
-    set on = ( c2 c2b )
-  end
-  let window = $edge*period - 10e-9
   let lastoff = 0
   let firston = 1
   foreach s $off $on
     let t = -1
     meas tran t when v($s)=$&half cross=1 td=$&window
-    if t < 0
-      echo "error: chopper line $s did not toggle"
+    if t < 0 | t > late
+      echo "error: chopper line $s did not toggle with the others"
       quit 1
     end
   end
@@ -177,59 +246,101 @@ foreach edge 2.5 3.5
   let tp1e = -1
   meas tran tp2 when v(p2)=$&half fall=1 td=$&window
   meas tran tp1e when v(p1e)=$&half rise=1 td=$&window
-  if tp2 > 0.5 | tp1e < 0
+  if tp2 > late | tp1e < 0
     echo "error: a phase edge around the chopper toggle did not run"
     quit 1
   end
   let gap = (firston - lastoff)*1e9
   let after = (lastoff - tp2)*1e9
-  let ahead = (tp1e - firston)*1e9
+  let early = (tp1e - firston)*1e9
   echo "chop_nonoverlap_ns = $&gap"
   echo "chop_after_p2_ns = $&after"
-  echo "chop_before_p1e_ns = $&ahead"
+  echo "chop_before_p1e_ns = $&early"
+end
 
-  * Toggle hold: the slave's new state reaches the master's input after its gate has closed,
-  * taken from tk at 90% of the supply to the master's input at half supply.
-  let ttk = 1
-  let tmi = -1
-  let tkhigh = 1.8*half
-  meas tran ttk when v(xc.tk)=$&tkhigh rise=1 td=$&window
-  meas tran tmi when v(xc.mi)=$&half cross=1 td=$&window
-  if ttk > 0.5 | tmi < 0
-    echo "error: the toggle's clock or its master input did not switch"
-    quit 1
+* HOLD OF EACH STAGE
+* The slave's new state must reach the master's input after the master's gate has closed, taken
+* from the stage's clock at 90% of the supply to the master's input at half supply. Stage n is
+* clocked at every 2^(n-1)th phase 1 start after CHOP rises and the toggle at every 32nd. Each
+* stage is taken at two edges, one of each direction, and the toggle at all four.
+let tkhigh = 1.8*half
+foreach stage 1 2 3 4 5 6
+  if $stage = 1
+    set clock = xc.tk
+    set input = xc.cnt1mi
+    set edges = ( 1 2 )
   end
-  let hold = (tmi - ttk)*1e9
-  echo "toggle_hold_ns = $&hold"
+  if $stage = 2
+    set clock = xc.cnt2ck
+    set input = xc.cnt2mi
+    set edges = ( 2 4 )
+  end
+  if $stage = 3
+    set clock = xc.cnt3ck
+    set input = xc.cnt3mi
+    set edges = ( 4 8 )
+  end
+  if $stage = 4
+    set clock = xc.cnt4ck
+    set input = xc.cnt4mi
+    set edges = ( 8 16 )
+  end
+  if $stage = 5
+    set clock = xc.cnt5ck
+    set input = xc.cnt5mi
+    set edges = ( 16 32 )
+  end
+  if $stage = 6
+    set clock = xc.tck
+    set input = xc.mi
+    set edges = ( 32 64 96 128 )
+  end
+  foreach edge $edges
+    let window = tclk + ($edge - 1)*period - 10e-9
+    let late = window + 40e-9
+    let tck = 1
+    let tmi = 1
+    meas tran tck when v($clock)=$&tkhigh rise=1 td=$&window
+    meas tran tmi when v($input)=$&half cross=1 td=$&window
+    if tck > late | tmi > late
+      echo "error: stage $stage's clock or its master input did not switch at edge $edge"
+      quit 1
+    end
+    let hold = (tmi - tck)*1e9
+    echo "toggle_hold_ns = $&hold"
+  end
 end
 
 * POWER-DOWN
 * From half a period after PD rises, every phase must stay low and every complement high.
-let pdstart = 4.75*period
-let pdstop = 5.8*period
 let pdhigh = 0
 foreach s p1 p1e p2 p2e si ss fd fn clkq
-  meas tran vmax max v($s) from=$&pdstart to=$&pdstop
+  let vmax = 10
+  meas tran vmax max v($s) from=$&pdstart to=$&tstop
   if vmax > pdhigh
     let pdhigh = vmax
   end
 end
 let pdlow = 10
 foreach s p1b p1eb p2b p2eb sib ssb fdb fnb
-  meas tran vmin min v($s) from=$&pdstart to=$&pdstop
+  let vmin = -10
+  meas tran vmin min v($s) from=$&pdstart to=$&tstop
   if vmin < pdlow
     let pdlow = vmin
   end
 end
-meas tran ipd avg i(vdc) from=$&pdstart to=$&pdstop
+let ipd = 1
+meas tran ipd avg i(vdc) from=$&pdstart to=$&tstop
 let pd_ua = ipd*1e6
 echo "pd_phase_max_v = $&pdhigh"
 echo "pd_complement_min_v = $&pdlow"
 echo "clkgen_pd_ua = $&pd_ua"
 
-* SUPPLY CURRENT OVER TWO CYCLES, CHOP HIGH
-let start = 1.5*period
-let stop = 3.5*period
+* SUPPLY CURRENT OVER A CHOPPER PERIOD
+let start = tfall1 - 0.5*period
+let stop = start + 64*period
+let iclk = 1
+let iquant = 1
 meas tran iclk avg i(vdc) from=$&start to=$&stop
 meas tran iquant avg i(vdq) from=$&start to=$&stop
 let clkgen_ua = iclk*1e6

@@ -15,8 +15,11 @@ Whole modulator from a supply ramp, +300 mV differential DC input, trim code 32
 .options reltol=1e-4
 
 * KLU solves each time point a third faster than the default sparse solver, with the same
-* figures to the last digit printed (ones, idd_ua and against_int2 at tt).
-.options klu
+* figures to the last digit printed (ones, idd_ua and against_int2 at tt). A truncation error
+* tolerance of 28 times the usual took a third of the Newton iterations off the run at tt
+* (590,432 to 387,640) with the same ones density, idd_ua 0.1 uA higher and no decision against
+* int2, and the same ones density at ss_cold and ff_hot.
+.options klu trtol=28
 
 .include $ROOT/benches/dsm_harness.inc
 

@@ -12,7 +12,9 @@ Whole modulator powered down through the supply ramp, then chopped at +300 mV di
 .csparam pdlast = {pdcycles}
 .csparam band = {vband}
 
-* As dsm_dc, so that every decision follows int2.
+* As dsm_dc, so that every decision follows int2. dsm_dc's looser truncation error tolerance
+* is not taken here: with it the chopper counter gained 16 counts once in the first 140 cycles
+* at tt, which the guard on C1 below caught.
 .options reltol=1e-4 klu
 
 .include $ROOT/benches/dsm_harness.inc
@@ -33,7 +35,7 @@ RINN innsrc inn 1k
 
 .control
 set num_threads=1
-save v(dout) i(vdd) v(xdut.o2p) v(xdut.o2n)
+save v(dout) i(vdd) v(xdut.o2p) v(xdut.o2n) v(xdut.c1)
 * The 10 ns step limit of dsm_dc, where it gave the same figures as 1 ns; against_int2 at zero
 * shows that every decision here is still resolved.
 tran 1n 108.25u 0 10n
@@ -58,17 +60,25 @@ let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 
 * ONES OVER CYCLES 65 TO 256 AFTER PD FALLS
-* Read as dsm_dc reads them, with cycle pdcycles + k the k-th after PD falls.
-linearize v(dout) v(xdut.o2p) v(xdut.o2n)
+* Read as dsm_dc reads them, with cycle pdcycles + k the k-th after PD falls. The window holds
+* three whole chopper periods. C1 toggles at the start of every 32nd cycle after PD falls, and
+* the run stops if it stands in another state in any judged cycle.
+linearize v(dout) v(xdut.o2p) v(xdut.o2n) v(xdut.c1)
 let vhalf = vhalf_param
 let o2diff = v(xdut.o2p) - v(xdut.o2n)
 let ones = 0
 let zeros = 0
 let against = 0
+let wrong_state = 0
 let cycle = pdlast + 65
 while cycle le pdlast + 256
   let index = floor((tbegin + (cycle - 0.25)*period)/1e-9 + 0.5)
   let held = floor((tbegin + (cycle - 1)*period)/1e-9 + 0.5) - 1
+  let toggles = floor((cycle - pdlast)/32)
+  let c1_low = toggles - 2*floor(toggles/2)
+  if (v(xdut.c1)[index] lt vhalf) ne c1_low
+    let wrong_state = wrong_state + 1
+  end
   if v(dout)[index] gt vhalf
     let ones = ones + 1
     if o2diff[held] lt -band
@@ -82,6 +92,10 @@ while cycle le pdlast + 256
     end
   end
   let cycle = cycle + 1
+end
+if wrong_state ne 0
+  echo "error: C1 stood in the other chopper state in $&wrong_state judged cycles"
+  quit 1
 end
 let count = ones + zeros
 if count ne 192

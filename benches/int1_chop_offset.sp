@@ -1,4 +1,4 @@
-First integrator's offset in chop mode, fitted to its output change over 46 cycles
+First integrator's offset in chop mode, fitted to its output change over two chopper periods
 .include $ROOT/benches/ibias_mirror.inc
 
 * At 50 uV the output drifts 12.5 uV a cycle against 150 mV reference steps, far below what the
@@ -9,9 +9,8 @@ First integrator's offset in chop mode, fitted to its output change over 46 cycl
 .param tclk = 390.625n
 .param tstart = 2u
 .param nwarm = 40
-.param nfit = 46 ; cycles in each fit, as the flips in the control section
+.param nfit = 128 ; two chopper periods, as the flips in the control section
 .param known = 0
-.param chopon = 1
 .param tinput = {tstart + (nwarm + nfit - 0.25)*tclk}
 .csparam tc = {tclk}
 .csparam tbegin = {tstart}
@@ -20,7 +19,6 @@ First integrator's offset in chop mode, fitted to its output change over 46 cycl
 .csparam input = {known}
 .csparam vref = {vrefp - vrefn}
 .csparam vsup = {vdd}
-.csparam chop = {chopon}
 .csparam mismatch = {MC_MM_SWITCH}
 
 * SUPPLY AND REFERENCES
@@ -48,7 +46,7 @@ RD dd d 1k
 VDB ddb 0 pwl(0 0 1 0)
 RDB ddb db 1k
 RSH short 0 1k
-VCH ch 0 pwl(0 0 {tstart - 0.5u} 0 {tstart - 0.5u + 1n} {chopon*vdd})
+VCH ch 0 pwl(0 0 {tstart - 0.5u} 0 {tstart - 0.5u + 1n} {vdd})
 RCH ch chop 1k
 RPD pd 0 1k
 VIP ip 0 pwl(0 {vcm} {tinput} {vcm} {tinput + 1n} {vcm + known/2})
@@ -72,14 +70,15 @@ set num_threads=1
 save v(o1p) v(o1n) v(c1) v(d)
 
 * D PATTERN
-* D alternates, and at each flip it repeats the previous cycle's value, which moves the levels
-* one step and pairs each chopper state with the other D. Each fit of nseg cycles holds four
-* flips, which visit five bands of levels within two steps of the first, so each pairing of
-* chopper state and D is met at two levels, which the leak fit needs. The second fit retraces
-* the first. D for cycle k holds from a quarter into that cycle to a quarter into the next.
-* The first n0 cycles are left out, because the common-mode loop is still settling from the
-* supply ramp and moves the differential output by up to 100 uV a cycle.
-compose flips values 9 19 28 37 55 64 73 83
+* D alternates, so each cycle's start level is one of two a step apart. Two repeated D in each
+* fit, in the middle of each stretch of the second chopper state, move the pair of levels by a
+* step and back, so each pairing of chopper state and D is met at two levels, which the leak fit
+* needs. The toggles in cycles 63, 95, 127 and 159 then start from about +150, -150, -150 and
+* +150 mV, so each direction of toggle is met at two levels too. The second fit retraces the
+* first. D for cycle k holds from a quarter into that cycle to a quarter into the next. The
+* first n0 cycles are left out, because the common-mode loop is still settling from the supply
+* ramp and moves the differential output by up to 100 uV a cycle.
+compose flips values 38 102 166 230
 let flips = flips + n0
 let nfits = 1
 if abs(input) > 0
@@ -173,13 +172,15 @@ while k <= ncyc
 end
 
 * FITS
-* Every cycle of a fit is classed by chopper state and D (class 2*state + D), except the
-* cycles at a flip, whose step follows a step of the same sign and so carries a different
-* settling tail. The chopped integrator loses about 1e-3 of its output at each toggle, ten
-* times the input at the limit, so each class's change over a cycle is fitted as a straight
+* Cycles are classed by chopper state and D (class 2*state + D). The cycles at a flip are left
+* out, because their step follows a step of the same sign and so carries a different settling
+* tail, and so are the toggle cycles. Each class's change over a cycle is fitted as a straight
 * line in the level at the cycle's start, and its step is taken at zero output. Each chopper
 * state's gain and offset follow from its two steps, so a gain that differs between the states
 * does not read as offset.
+* Each toggle cycle's step less its class's line at its level is the toggle's charge over Ci1
+* less its loss, about 1e-3 of int1's output. A charge for each direction and one loss are
+* fitted to the four toggles, and each direction's charge counts once in 64 cycles.
 let reading = vector(2)*0
 let fit = 0
 while fit < nfits
@@ -189,6 +190,7 @@ while fit < nfits
   let sumy = vector(4)*0
   let sumxx = vector(4)*0
   let sumxy = vector(4)*0
+  let toggled = vector(nseg)*0
   let k = first
   while k < first + nseg
     let atflip = 0
@@ -199,7 +201,14 @@ while fit < nfits
       end
       let j = j + 1
     end
-    if atflip = 0
+    if state[k] <> state[k - 1]
+      let toggled[k - first] = 1
+      if atflip > 0
+        echo "error: a flip of the D pattern falls on the toggle in cycle $&k"
+        quit 1
+      end
+    end
+    if atflip = 0 and toggled[k - first] = 0
       let c = 2*state[k] + dval[k]
       let x = level[k]
       let y = level[k + 1] - level[k]
@@ -216,45 +225,101 @@ while fit < nfits
   let leak = vector(4)*0
   let c = 0
   while c < 4
-    if count[c] > 0
-      let sxx = sumxx[c] - sumx[c]^2/count[c]
-      if count[c] < 8 or sxx < count[c]*0.05^2
-        echo "error: class $&c of fit $&fit has too few cycles, or levels too close to fit its leak"
-        quit 1
-      end
-      let slope = (sumxy[c] - sumx[c]*sumy[c]/count[c])/sxx
-      let step[c] = (sumy[c] - slope*sumx[c])/count[c]
-      let leak[c] = -slope
+    if count[c] < 8
+      echo "error: class $&c of fit $&fit has too few cycles"
+      quit 1
     end
+    let sxx = sumxx[c] - sumx[c]^2/count[c]
+    if sxx < count[c]*0.05^2
+      echo "error: class $&c of fit $&fit has levels too close to fit its leak"
+      quit 1
+    end
+    let slope = (sumxy[c] - sumx[c]*sumy[c]/count[c])/sxx
+    let step[c] = (sumy[c] - slope*sumx[c])/count[c]
+    let leak[c] = -slope
     let c = c + 1
   end
 
-  let nstate = 0
   let offset = 0
+  let gainsum = 0
   let st = 0
   while st < 2
     let up = 2*st
     let down = 2*st + 1
-    if count[up] > 0 or count[down] > 0
-      let gain = (step[up] - step[down])/(2*vref)
-      if count[up] = 0 or count[down] = 0 or gain < 0.05/vref
-        echo "error: chopper state $&st did not integrate both ways in fit $&fit"
-        quit 1
-      end
-      let stateuv = 1e6*(step[up] + step[down])/(2*gain)
-      let leakup = leak[up]
-      let leakdown = leak[down]
-      echo "fit $&fit, chopper state $&st: gain $&gain, leak $&leakup and $&leakdown a cycle, $&stateuv uV"
-      let offset = offset + stateuv
-      let nstate = nstate + 1
+    let gain = (step[up] - step[down])/(2*vref)
+    if abs(gain) < 0.05/vref
+      echo "error: chopper state $&st did not integrate both ways in fit $&fit"
+      quit 1
     end
+    let stateuv = 1e6*(step[up] + step[down])/(2*gain)
+    let leakup = leak[up]
+    let leakdown = leak[down]
+    echo "fit $&fit, chopper state $&st: gain $&gain, leak $&leakup and $&leakdown a cycle, $&stateuv uV"
+    let offset = offset + stateuv/2
+    let gainsum = gainsum + gain/2
     let st = st + 1
   end
-  if nstate < 1 + chop
-    echo "error: the chopper did not toggle"
+
+  * toggles, by the state they enter
+  let tcount = vector(2)*0
+  let tx = vector(2)*0
+  let te = vector(2)*0
+  let ntog = 0
+  let k = 0
+  while k < nseg
+    let ntog = ntog + toggled[k]
+    let k = k + 1
+  end
+  let xs = vector(ntog)*0
+  let es = vector(ntog)*0
+  let ds = vector(ntog)*0
+  let i = 0
+  let k = first
+  while k < first + nseg
+    if toggled[k - first] > 0
+      let c = 2*state[k] + dval[k]
+      let x = level[k]
+      let extra = level[k + 1] - level[k] - (step[c] - leak[c]*x)
+      let xs[i] = x
+      let es[i] = extra
+      let sk = state[k]
+      let ds[i] = sk
+      let tcount[sk] = tcount[sk] + 1
+      let tx[sk] = tx[sk] + x
+      let te[sk] = te[sk] + extra
+      echo "fit $&fit, toggle into state $&sk in cycle $&k at $&x V: $&extra V"
+      let i = i + 1
+    end
+    let k = k + 1
+  end
+  if tcount[0] < 2 or tcount[1] < 2
+    echo "error: fit $&fit holds fewer than two toggles of each direction"
     quit 1
   end
-  let reading[fit] = offset/nstate
+  let tx = tx/tcount
+  let te = te/tcount
+  let sxx = 0
+  let sxe = 0
+  let i = 0
+  while i < ntog
+    let di = ds[i]
+    let dx = xs[i] - tx[di]
+    let sxx = sxx + dx^2
+    let sxe = sxe + dx*(es[i] - te[di])
+    let i = i + 1
+  end
+  if sxx < ntog*0.05^2
+    echo "error: the toggles of fit $&fit start from levels too close to fit their loss"
+    quit 1
+  end
+  let loss = -sxe/sxx
+  let charge = te + loss*tx
+  let into0 = charge[0]
+  let into1 = charge[1]
+  let toggleuv = 1e6*(into0 + into1)/(64*gainsum)
+  echo "fit $&fit: toggle loss $&loss of the output, toggle steps at zero output $&into0 V into state 0, $&into1 V into state 1"
+  echo "fit $&fit: $&offset uV from the chopper states, $&toggleuv uV from the toggles"
+  let reading[fit] = offset + toggleuv
   let fit = fit + 1
 end
 

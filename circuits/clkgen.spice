@@ -154,37 +154,192 @@ XMk2p1 FNB l2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 ad=1.45 as=1.45 pd=10.5
 XMk2p2 FNB DB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.15 pF
 XMk2p3 FNB dinv VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.15 pF
 
-* CHOPPER TOGGLE
-* A master-slave toggle flip-flop clocked by the phase 1 chain input, which rises once P2 has
-* fallen, so the choppers change while ota1 is not integrating. CHOP low stops its clock and
-* holds the slave at s = 0 through the NAND, so C1 stays high, and PD does the same. Raise CHOP
-* after the supply is up, or hold PD through the ramp, because that reset sets the flip-flop's
-* first state.
+* CHOPPER COUNTER
+* Five toggle stages count the phase 1 chain input while CHOP is high, and the last one's carry
+* clocks the toggle flip-flop, so C1 and C2 swap every 32 cycles. The chain input rises once P2
+* has fallen, so every stage and the toggle change while ota1 is not integrating. CHOP low or PD
+* high holds every stage and the toggle at zero with C1 high, and the first toggle comes at the
+* 32nd phase 1 after CHOP rises. Raise CHOP in phase 2 (a rise in phase 1 may count that phase)
+* and after the supply is up, or hold PD through the ramp, because the reset sets the first state.
+* The stages after the first, and the toggle, are clocked by the previous stage's falling output,
+* which holds their clocks high in reset with the slaves transparent. The reset therefore acts on
+* each master too, or a master's stale state would reach its slave when the reset lets go.
+XMr1n1 runb chi runl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMr1n2 runl pdb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMr1p1 runb chi VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMr1p2 runb pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMr2n run runb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets eleven latches
+XMr2p run runb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; resets eleven latches
 XMt1n1 tkn n1 tkl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock gate, light load on n1
 XMt1n2 tkl chi VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock gate
 XMt1p1 tkn n1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock gate
 XMt1p2 tkn chi VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock gate
-XMt2n tk tkn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; flip-flop clock
-XMt2p tk tkn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; flip-flop clock
-* master, transparent while tk is low
+XMt2n tk tkn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first stage's clock
+XMt2p tk tkn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; first stage's clock
+
+* stage 1
+XMcnt1h1n cnt1sd cnt1sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt1h1p cnt1sd cnt1sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt1h2n cnt1mi cnt1sd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt1h2p cnt1mi cnt1sd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt1u1n cnt1m tkn cnt1mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt1u1p cnt1m tk cnt1mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt1u2n1 cnt1mb cnt1m cnt1mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt1u2n2 cnt1mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt1u2p1 cnt1mb cnt1m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt1u2p2 cnt1mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt1u3n cnt1mf cnt1mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
+XMcnt1u3p cnt1mf cnt1mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
+XMcnt1u4n cnt1m tk cnt1mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt1u4p cnt1m tkn cnt1mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMcnt1v1n cnt1s tk cnt1mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt1v1p cnt1s tkn cnt1mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt1v2n1 cnt1sb cnt1s cnt1sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt1v2n2 cnt1sbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt1v2p1 cnt1sb cnt1s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt1v2p2 cnt1sb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt1v3n cnt1sf cnt1sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, clocks the next stage
+XMcnt1v3p cnt1sf cnt1sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, clocks the next stage
+XMcnt1v4n cnt1s tkn cnt1sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt1v4p cnt1s tk cnt1sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+
+* stage 2
+XMcnt2tn cnt2ck cnt1sf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stage clock, as the toggle's
+XMcnt2tp cnt2ck cnt1sf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage clock, as the toggle's
+XMcnt2h1n cnt2sd cnt2sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt2h1p cnt2sd cnt2sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt2h2n cnt2mi cnt2sd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt2h2p cnt2mi cnt2sd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt2u1n cnt2m cnt1sf cnt2mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt2u1p cnt2m cnt2ck cnt2mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt2u2n1 cnt2mb cnt2m cnt2mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt2u2n2 cnt2mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt2u2p1 cnt2mb cnt2m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt2u2p2 cnt2mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt2u3n cnt2mf cnt2mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
+XMcnt2u3p cnt2mf cnt2mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
+XMcnt2u4n cnt2m cnt2ck cnt2mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt2u4p cnt2m cnt1sf cnt2mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMcnt2v1n cnt2s cnt2ck cnt2mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt2v1p cnt2s cnt1sf cnt2mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt2v2n1 cnt2sb cnt2s cnt2sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt2v2n2 cnt2sbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt2v2p1 cnt2sb cnt2s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt2v2p2 cnt2sb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt2v3n cnt2sf cnt2sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, clocks the next stage
+XMcnt2v3p cnt2sf cnt2sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, clocks the next stage
+XMcnt2v4n cnt2s cnt1sf cnt2sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt2v4p cnt2s cnt2ck cnt2sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+
+* stage 3
+XMcnt3tn cnt3ck cnt2sf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stage clock, as the toggle's
+XMcnt3tp cnt3ck cnt2sf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage clock, as the toggle's
+XMcnt3h1n cnt3sd cnt3sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt3h1p cnt3sd cnt3sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt3h2n cnt3mi cnt3sd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt3h2p cnt3mi cnt3sd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt3u1n cnt3m cnt2sf cnt3mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt3u1p cnt3m cnt3ck cnt3mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt3u2n1 cnt3mb cnt3m cnt3mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt3u2n2 cnt3mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt3u2p1 cnt3mb cnt3m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt3u2p2 cnt3mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt3u3n cnt3mf cnt3mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
+XMcnt3u3p cnt3mf cnt3mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
+XMcnt3u4n cnt3m cnt3ck cnt3mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt3u4p cnt3m cnt2sf cnt3mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMcnt3v1n cnt3s cnt3ck cnt3mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt3v1p cnt3s cnt2sf cnt3mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt3v2n1 cnt3sb cnt3s cnt3sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt3v2n2 cnt3sbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt3v2p1 cnt3sb cnt3s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt3v2p2 cnt3sb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt3v3n cnt3sf cnt3sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, clocks the next stage
+XMcnt3v3p cnt3sf cnt3sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, clocks the next stage
+XMcnt3v4n cnt3s cnt2sf cnt3sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt3v4p cnt3s cnt3ck cnt3sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+
+* stage 4
+XMcnt4tn cnt4ck cnt3sf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stage clock, as the toggle's
+XMcnt4tp cnt4ck cnt3sf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage clock, as the toggle's
+XMcnt4h1n cnt4sd cnt4sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt4h1p cnt4sd cnt4sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt4h2n cnt4mi cnt4sd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt4h2p cnt4mi cnt4sd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt4u1n cnt4m cnt3sf cnt4mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt4u1p cnt4m cnt4ck cnt4mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt4u2n1 cnt4mb cnt4m cnt4mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt4u2n2 cnt4mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt4u2p1 cnt4mb cnt4m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt4u2p2 cnt4mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt4u3n cnt4mf cnt4mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
+XMcnt4u3p cnt4mf cnt4mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
+XMcnt4u4n cnt4m cnt4ck cnt4mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt4u4p cnt4m cnt3sf cnt4mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMcnt4v1n cnt4s cnt4ck cnt4mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt4v1p cnt4s cnt3sf cnt4mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt4v2n1 cnt4sb cnt4s cnt4sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt4v2n2 cnt4sbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt4v2p1 cnt4sb cnt4s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt4v2p2 cnt4sb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt4v3n cnt4sf cnt4sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, clocks the next stage
+XMcnt4v3p cnt4sf cnt4sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, clocks the next stage
+XMcnt4v4n cnt4s cnt3sf cnt4sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt4v4p cnt4s cnt4ck cnt4sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+
+* stage 5
+XMcnt5tn cnt5ck cnt4sf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stage clock, as the toggle's
+XMcnt5tp cnt5ck cnt4sf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage clock, as the toggle's
+XMcnt5h1n cnt5sd cnt5sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt5h1p cnt5sd cnt5sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt5h2n cnt5mi cnt5sd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
+XMcnt5h2p cnt5mi cnt5sd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
+XMcnt5u1n cnt5m cnt4sf cnt5mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt5u1p cnt5m cnt5ck cnt5mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt5u2n1 cnt5mb cnt5m cnt5mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt5u2n2 cnt5mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt5u2p1 cnt5mb cnt5m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt5u2p2 cnt5mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt5u3n cnt5mf cnt5mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
+XMcnt5u3p cnt5mf cnt5mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
+XMcnt5u4n cnt5m cnt5ck cnt5mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt5u4p cnt5m cnt4sf cnt5mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMcnt5v1n cnt5s cnt5ck cnt5mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMcnt5v1p cnt5s cnt4sf cnt5mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMcnt5v2n1 cnt5sb cnt5s cnt5sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMcnt5v2n2 cnt5sbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMcnt5v2p1 cnt5sb cnt5s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt5v2p2 cnt5sb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMcnt5v3n cnt5sf cnt5sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, clocks the next stage
+XMcnt5v3p cnt5sf cnt5sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, clocks the next stage
+XMcnt5v4n cnt5s cnt4sf cnt5sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMcnt5v4p cnt5s cnt5ck cnt5sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+
+* CHOPPER TOGGLE
+* A master-slave toggle flip-flop like the counter's stages, clocked when stage 5 falls.
+XMt3n tck cnt5sf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; flip-flop clock
+XMt3p tck cnt5sf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; flip-flop clock
+* master, transparent while tck is low
 * The master takes the slave's output through two slow inverters. Taken straight from sb, the
-* new state reached the master's input gate only 30 ps to 80 ps after tk passed 90% of the
+* new state reached the master's input gate only 30 ps to 80 ps after the clock passed 90% of the
 * supply at ff, 1.62 V and 85 C, while the gate still conducted a little.
 XMh1n sbd sb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
 XMh1p sbd sb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
 XMh2n mi sbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hold delay
 XMh2p mi sbd VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold delay
-XMu1n m tkn mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
-XMu1p m tk mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
-XMu2n mb m VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch
-XMu2p mb m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch
+XMu1n m cnt5sf mi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMu1p m tck mi VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMu2n1 mb m mbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND with the reset, series pair
+XMu2n2 mbl run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, series pair
+XMu2p1 mb m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMu2p2 mb run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
 XMu3n mf mb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch, drives the slave
 XMu3p mf mb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch, drives the slave
-XMu4n m tk mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
-XMu4p m tkn mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
-* slave, transparent while tk is high
-XMv1n s tk mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
-XMv1p s tkn mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
+XMu4n m tck mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMu4p m cnt5sf mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+* slave, transparent while tck is high
+XMv1n s tck mf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input gate
+XMv1p s cnt5sf mf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input gate
 XMv2n1 sb s sbl VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NAND with CHOP and not PD, series three
 XMv2n2 sbl chi sbm VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NAND, series three
 XMv2n3 sbm pdb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NAND, series three
@@ -193,8 +348,8 @@ XMv2p2 sb chi VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58
 XMv2p3 sb pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
 XMv3n sf sb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; latch
 XMv3p sf sb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch
-XMv4n s tkn sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
-XMv4p s tk sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
+XMv4n s cnt5sf sf VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feedback gate
+XMv4p s tck sf VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback gate
 
 * CHOPPER PHASES
 * Cross-coupled NORs, each fed back from the other side's C line, give the non-overlap.

@@ -10,11 +10,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "drift"
-CONFIG = "benches/chop_offset.toml"
-BENCH = "int1_chop_offset"
+CONFIG = "signoff/dsm.toml"
 TEMPS = (-20, 27, 85)
-FIGURE = re.compile(r"^(offset_uv|read_uv)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
-RUN = re.compile(r"chopon_([0-9.]+).*temp_(-?[0-9.]+)(?:_sample_(\d+))?$")
+
+# CHOP low reads int1_offset, in mV. CHOP high reads the residual of the toggle charge, in uV,
+# which is the part of the chopped offset that the chopper period sets.
+READINGS = {
+    "int1_offset": ("off", re.compile(r"^offset_mv\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.M), 1e3),
+    "int1_toggle_charge": ("on", re.compile(r"^chop_residual_uv\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.M), 1.0),
+}
+RUN = re.compile(r"temp_(-?[0-9.]+)_sample_(\d+)$")
 
 
 def slope(temps, values):
@@ -35,11 +40,10 @@ def main():
         sys.exit("drift: signoff draws 2 samples or more")
 
     # RUNS
-    # One signoff sim over both chopper states and the three temperatures at tt. known=0 keeps
-    # the resolution row to the matched circuit with no input, which is reported beside the samples.
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--samples", str(args.samples),
-               "--at", "temp=" + ",".join(str(t) for t in TEMPS), "--at", "chopon=0,1", "--at", "known=0",
-               "-j", str(args.jobs), "--out", str(OUT.relative_to(ROOT))]
+    # One signoff sim over both benches and the three temperatures at tt.
+    command = ["signoff", "sim", CONFIG, *READINGS, "--corner", "tt", "--samples", str(args.samples),
+               "--at", "temp=" + ",".join(str(t) for t in TEMPS), "-j", str(args.jobs),
+               "--out", str(OUT.relative_to(ROOT))]
     if not args.extracted:
         command.append("--schematic")
     print(" ".join(command), flush=True)
@@ -52,16 +56,17 @@ def main():
     # FIGURES
     # Every run must have printed its figure: a run that failed stops the table.
     offsets = {}
-    for log in sorted((OUT / "spec" / BENCH).glob("*/run.log")):
-        where = RUN.search(log.parent.name)
-        if not where:
-            continue
-        found = FIGURE.findall(log.read_text())
-        if len(found) != 1:
-            sys.exit(f"drift: {log.relative_to(ROOT)} holds no offset; see {(OUT / 'sim.log').relative_to(ROOT)}")
-        chop, temp, sample = int(float(where.group(1))), float(where.group(2)), where.group(3)
-        offsets[(int(sample) if sample else 0, chop, temp)] = float(found[0][1])
-    expected = [(sample, chop, float(temp)) for sample in range(args.samples + 1) for chop in (0, 1) for temp in TEMPS]
+    for bench, (chop, figure, scale) in READINGS.items():
+        for log in sorted((OUT / "spec" / bench).glob("*/run.log")):
+            where = RUN.search(log.parent.name)
+            if not where:
+                continue
+            found = figure.findall(log.read_text())
+            if len(found) != 1:
+                sys.exit(f"drift: {log.relative_to(ROOT)} holds no offset; see {(OUT / 'sim.log').relative_to(ROOT)}")
+            offsets[(int(where.group(2)), chop, float(where.group(1)))] = float(found[0]) * scale
+    expected = [(sample, chop, float(temp)) for sample in range(1, args.samples + 1) for chop in ("off", "on")
+                for temp in TEMPS]
     missing = [case for case in expected if case not in offsets]
     if missing:
         sys.exit(f"drift: {len(missing)} runs missing, first {missing[0]}; see {(OUT / 'sim.log').relative_to(ROOT)}")
@@ -69,11 +74,10 @@ def main():
     # TABLE
     print("| sample | chop | offset at -20 C (uV) | at 27 C | at 85 C | drift (uV/C) |")
     print("|---|---|---|---|---|---|")
-    for sample in range(args.samples + 1):
-        for chop in (0, 1):
+    for sample in range(1, args.samples + 1):
+        for chop in ("off", "on"):
             values = [offsets[(sample, chop, float(temp))] for temp in TEMPS]
-            name = str(sample) if sample else "matched"
-            print(f"| {name} | {'on' if chop else 'off'} | {values[0]:.2f} | {values[1]:.2f} | {values[2]:.2f} | "
+            print(f"| {sample} | {chop} | {values[0]:.2f} | {values[1]:.2f} | {values[2]:.2f} | "
                   f"{slope(TEMPS, values):.4f} |")
     print(f"{len(expected)} runs in {minutes:.0f} minutes, {args.jobs} at a time")
 

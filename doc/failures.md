@@ -332,3 +332,57 @@ named where it was a bench of the project.
   caught only when a row's value goes from pass to fail. An inverted loop is positive feedback,
   so its margin is now printed 360 degrees down: the fault reads -112.6 degrees at tt, and the
   circuit as built still reads 67.4 and 78.1 degrees.
+
+## Chopper period, calibration across CHOP and run time
+
+- **Chopper counter miscounted at a loose truncation tolerance.** `dsm_dc` ran with a truncation
+  error tolerance of 28 times the usual with the same figures at three corners (CHOP low, the
+  counter held in reset). In `dsm_pd_chop` at tt the same setting let the counter gain 16 counts
+  once, so C1 toggled 16 cycles early at cycle 128 after PD fell and stood in the wrong state in
+  80 of the 192 judged cycles. The new guard on C1 in `dsm_pd_chop` stopped the run. With the
+  usual tolerance the toggles came at cycles 32, 64 and 96 after PD fell (ngspice on the same
+  deck, 140 cycles). `dsm_pd_chop` keeps the usual tolerance and the guard.
+- **Mismatch draws follow netlist order.** The check that the chopped offset halves with a
+  toggle every second cycle compared the old clkgen with the counter tapped after its first
+  stage. The counter's devices sit ahead of int1 in the netlist, so for the same seed every
+  device of int1 and ota1 drew another value (the input pair's threshold shift of sample 1 read
+  +47.8 uV with the old clkgen and -297.7 uV with the counter). The two readings (321 uV and
+  246 uV every cycle, -121 uV and -380 uV every second cycle) are of different circuits. A
+  comparison must hold one netlist, and a bench-only kit device must come after the blocks.
+- **A period-independent chopped offset (open).** The fit of the every-second-cycle runs
+  separates the cycles that hold a toggle from those that do not. The part that the period does
+  not set reads -50.5 uV and -16.1 uV in samples 1 and 2 (schematic, tt), so it is not toggle
+  charge, and sample 1 sits at the project's 50 uV by it alone. Its source is not found. The
+  likely candidates are the charge mismatch of the switches outside the choppers (the top-plate,
+  input and short switches). `int1_toggle_charge` does not see it.
+- **Toggle loss biased the single-pair reading.** The first `int1_toggle_charge` let the toggles
+  start with int1's output 95 mV from zero, and the 1e-3 loss at each toggle then added about
+  1.6 fC to the pair. The bench now reads int1's output four cycles before each toggle and sets
+  the input for one cycle, so each toggle starts within 0.6 mV of zero.
+- **A fast clock does not shorten the counter's wait much.** clkgen's edges cost about 480 time
+  points a cycle at reltol 1e-4 whatever the clock period, so the toggle-charge run takes 5.6 to
+  8 minutes at tt, not the 2 minutes aimed at. ngspice's `option` between `stop` and `resume`
+  does not change reltol, and `snsave` does not resume, so the tolerance cannot be tightened
+  only around the toggles.
+- **Known charge read 5.6% low.** The known charge is referred to the input through a copy of
+  the kit capacitor, which lacks the extraction's 117 fF of wiring across Cs1's plates. The
+  judged residual does not depend on that copy.
+- **The calibration kept a code across a change of CHOP.** The search had no CHOP input, so a
+  code found with CHOP low stayed once CHOP rose. In the `chop_done` case of `cal_sim`, code 26
+  kept in chop mode left -4.02 mV against -0.02 mV for the code 34 that a new search finds. cal
+  now takes CHOP through a synchronizer and searches again on every change.
+- **The model chopped at fs/2.** It flipped the sign of ota1's offset and flicker at every
+  sample and had no toggle loss. It now flips every 32 cycles from the first toggle and takes
+  the toggle loss at each flip.
+- **Chopping seemed to cost SNDR at ff_hot.** CI read 81.34 dB chopped against 81.60 dB plain.
+  Over 12 seeds of the old model at ff_hot chopping gained 0.42 dB, and one record's SNDR spreads
+  by 0.33 dB (CHOP low) and 0.48 dB (CHOP high) at one sigma, so CI's pair was one chopped record
+  0.5 dB below its mean. The model bench now takes each mode's SNDR as the mean noise power of
+  four records. Taking out 6.7 uV of flicker should add about 0.63 dB once the quantization
+  noise is counted, not the 1 dB that was estimated without it.
+- **trim_weights spent its time in clkgen.** With the counter, clkgen holds 318 transistors and
+  carried most of the devices of `trim_weights`, which the trim bench runs for each of its 60
+  samples. The deck now drives the six phases that the array and int1's network see from bench
+  sources with clkgen's order and margins. Without mismatch every weight agrees with clkgen's
+  phases within 0.0003 mV and code 32 within 0.0001 mV (tt), and a run takes 16 s against 34 s
+  with the clkgen of before the counter, the two side by side.
