@@ -386,3 +386,82 @@ bench or run that covers it. "CI" is the run named in the README's results.
        devices, a hold margin of 0.57 ns or more.
      - ``clkgen_check`` prints ``toggle_hold_ns``, judged by the project's row ``toggle_hold``
        (0.3 ns or more) at every corner and printed at the crossings; ``int1_settle``'s guard.
+   * - DR33
+     - serious
+     - Chop mode did not take out the offset. The first two mismatch samples read 321 uV and
+       246 uV chopped at fs/2, and three further samples on the extracted int1 849, 735 and
+       -84 uV, against the project's 50 uV and wider than the unchopped offset. Each pair of
+       toggles leaves a net charge in Ci1 (1.6 fC in the first sample), and at a toggle every
+       cycle it counts once every two cycles.
+     - A chopper period of 64 cycles: five ripple toggle stages in clkgen count the phase 1
+       starts and clock the toggle flip-flop, so C1 and C2 swap every 32 cycles, the first
+       time at the 32nd phase 1 after CHOP rises or PD falls. CHOP low and PD hold the counter
+       and the toggle in reset with C1 high. The check that the residual halves with a toggle
+       every second cycle compared different mismatch draws and is not settled, and its fit
+       found a part that the period does not set (-50.5 uV and -16.1 uV, schematic, tt).
+     - ``clkgen_check`` rows ``chop_half_period``, ``chop_first_toggle``, ``chop_static_low``,
+       ``chop_static_pd`` and ``toggle_hold`` at every corner, and the planted fault
+       ``clkgen_counter_carry.patch``; ``int1_toggle_charge`` (``chop_residual``, two samples
+       at tt in CI; +30.8, +30.7 and +1.05 uV on samples 1 to 3); the guard on C1 in
+       ``dsm_pd_chop``. The period-independent part stands in ``signoff/pending``
+       (chop_offset).
+   * - DR34
+     - serious
+     - At a 64-cycle period the closed-loop chopped-offset bench is too long for CI, and one
+       period holds too few toggles to fit the toggle loss.
+     - CI reads the net charge that a pair of toggles leaves in Ci1 with the clock running
+       (``int1_toggle_charge``), judged as charge over 64 Cs1, with a known 6.4 fC read in the
+       same run (-5.6%, from the kit capacitor copy that refers it to the input). The
+       closed-loop bench fits two periods with one charge for each toggle direction and a
+       common loss, in ``make chop-offset`` at tt.
+     - ``chop_residual`` and ``chop_known_charge`` in CI (tt only, 6 to 8 minutes a run); the
+       closed-loop readings of ``make chop-offset`` in the README where they were made.
+   * - DR35
+     - serious
+     - The run-time budget is out of reach with the measures named: 263 core-minutes and
+       2,012 s in a fresh-clone CI, with the whole-circuit runs at 17 to 19 minutes each.
+     - Each configuration runs with its share of the cores (``make signoff``), so that together
+       they fill the machine and no more. The chop-mode whole-circuit run has a configuration
+       of its own (``signoff/modes.toml``) so that it starts at once. ``int1_settle`` holds one
+       copy in each of two benches, one a CHOP state. ``dsm_dc`` runs at a truncation error
+       tolerance of 28 times the usual (a third of the iterations, same figures at three
+       corners); ``dsm_pd_chop`` does not, because there it let the counter miscount.
+       ``trim_weights`` drives the phases from bench sources (less than half the time, same
+       weights within 0.0003 mV). The counter made every whole-circuit iteration 32% dearer.
+     - The core-minutes, wall time and longest run of the last fresh-clone CI in the README's
+       Run time; ``signoff/pending`` (run_time) while the budget is missed.
+   * - DR36
+     - serious
+     - A trim code holds only in the CHOP state in which it was found, and cal had no CHOP
+       input.
+     - cal takes CHOP through a two-flop synchronizer and searches again from the MSB on every
+       change of it, before or after done.
+     - ``cal_sim`` cases ``chop_done`` (codes 26, 34 and 26 again), ``chop_midway`` and
+       ``chop_from_reset``; with the restart taken out of a copy the bench reports 12
+       failures. ``cal_flow`` on the changed logic.
+   * - DR37
+     - serious
+     - sinc3 would mark the words of the search as valid.
+     - sinc3 takes cal's done, holds valid low until it rises and then discards three words.
+     - Not built yet: the decimator comes with the macro.
+   * - DR38
+     - minor
+     - The flicker corner in the plan held only for a band from 1 Hz.
+     - 1.7 kHz from 10 Hz to 10 kHz; at 40 kHz the flicker is about 4% of the thermal floor.
+     - The model's chop mode at 64 cycles without toggle loss averages 81.98 dB at ff_hot, the
+       level of a run without flicker (12 seeds).
+   * - DR39
+     - minor
+     - The model chopped at fs/2, and its chop-mode SNDR at ff_hot read 0.26 dB below the plain
+       one although chopping takes out 6.7 uV of flicker.
+     - The model flips ota1's offset and flicker every 32 cycles from the first toggle and
+       takes the toggle loss there. The -0.26 dB was one record's spread (0.33 dB and 0.48 dB
+       at one sigma), and the 1 dB expected left out the quantization noise (0.63 dB with
+       it). The model bench now takes each mode's SNDR as the mean of four records. The 1e-3
+       toggle loss costs 0.47 dB in chop mode.
+     - The model bench in both modes at three corners (``sndr_goal``, ``sndr_chop_goal``).
+   * - DR40
+     - minor
+     - Figures in the plan were out of date.
+     - Taken from the last CI run.
+     - The README's results table.

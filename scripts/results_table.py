@@ -54,8 +54,9 @@ def view_of(bench_name, benches, drawn, netlists):
         text = (ROOT / bench["deck"]).read_text().lower()
         for cell in drawn:
             # A deck holds a drawn cell when it instantiates it, not when it only includes its
-            # file for another subcircuit there (int1.spice also holds int1_network).
-            instance = re.search(r"^x\S*\s.*\s%s\s*$" % re.escape(cell), text, re.M)
+            # file for another subcircuit there (int1.spice also holds int1_network). The
+            # instance's last line may be a continuation.
+            instance = re.search(r"^(x\S*\s.*|\+.*)\s%s\s*$" % re.escape(cell), text, re.M)
             if instance or "circuits/dsm.spice" in text:
                 held.add(cell)
     cells = bench.get("cell", [])

@@ -40,32 +40,31 @@ corner (both step signs, both phases, both chopper states) lists them all. Rows 
 <!-- results table: written by scripts/results_table.py -->
 | row | of | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | specification | at least 78 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
-| sndr_stretch | specification | stretch, at least 84 dB | 82.34 dB | 82.41 dB | 81.6 dB | model | model |
+| sndr | specification | at least 78 dB | 82.05 dB | 82.25 dB | 81.48 dB | model | model |
+| sndr_stretch | specification | stretch, at least 84 dB | 82.05 dB | 82.25 dB | 81.48 dB | model | model |
 | pm_ota1 | specification | at least 55 deg | 67.36, 78.06 deg | 68.83, 81.32 deg | 66.14, 75.26, 66.14 deg | schematic | int1_loop |
 | pm_ota2 | specification | at least 55 deg | 68.03, 82.03 deg | 69.97, 85.58 deg | 66.5, 79.28 deg | schematic | int2_loop |
 | pm_cm1 | specification | at least 50 deg | 97.84, 97.05 deg | 96.46, 96.28 deg | 100.4, 99.63 deg | schematic | int1_loop |
 | pm_cm2 | specification | at least 50 deg | 96.6, 96.76 deg | 94.3, 94.88 deg | 101.6, 102.2 deg | schematic | int2_loop |
 | tdecide | specification | at most 4 ns, at ss_cold |  | 0.9542, 0.9547 ns |  | schematic | quant_delay |
-| qoffset_stretch | specification | stretch, at most 8 mV, 30 samples | 3.715 mV |  |  | schematic | quant_offset |
+| qoffset_stretch | specification | stretch, at most 8 mV, 30 samples | 3.716 mV |  |  | schematic | quant_offset |
 | ones_tt | specification | 0.725 to 0.775, at tt | 0.7448 |  |  | extracted int1 | dsm_dc |
-| ones | specification | 0.725 to 0.775 | 0.7448 | 0.7552 | 0.75 | extracted int1 | dsm_dc |
-| idd | specification | at most 560 uA, at tt | 275.5 uA |  |  | extracted int1 | dsm_dc |
-| offset_trimmed | specification | -1 to 1 mV, 20 samples | -0.2346 to 0.1805 mV | -0.2011 to 0.2287 mV | -0.2664 to 0.2738 mV | model and logic | trim |
+| ones | specification | 0.725 to 0.775 | 0.7448 | 0.75 | 0.75 | extracted int1 | dsm_dc |
+| idd | specification | at most 560 uA, at tt | 275.6 uA |  |  | extracted int1 | dsm_dc |
+| offset_trimmed | specification | -1 to 1 mV, 20 samples | -0.2556 to 0.264 mV | -0.304 to 0.2277 mV | -0.3385 to 0.2485 mV | model and logic | trim |
 | offset_untrimmed | specification | stretch, -16 to 16 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | model and logic | trim |
 | ones_model | specification | stretch, 0.725 to 0.775, at tt | 0.7448 |  |  | model | model |
 | cal_bench | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_reset | specification | at most 0, at tt | 0 |  |  | logic | cal_sim |
 | cal_route | specification | at most 0, at tt | 0 |  |  | routed logic | cal_flow |
-| cal_setup_slow | specification | at least 0 ns, at tt | 18.74 ns |  |  | routed logic | cal_flow |
-| cal_hold_slow | specification | at least 0 ns, at tt | 0.729 ns |  |  | routed logic | cal_flow |
-| cal_setup_fast | specification | at least 0 ns, at tt | 19.5 ns |  |  | routed logic | cal_flow |
-| cal_hold_fast | specification | at least 0 ns, at tt | 0.156 ns |  |  | routed logic | cal_flow |
+| cal_setup_slow | specification | at least 0 ns, at tt | 19.15 ns |  |  | routed logic | cal_flow |
+| cal_hold_slow | specification | at least 0 ns, at tt | 0.572 ns |  |  | routed logic | cal_flow |
+| cal_setup_fast | specification | at least 0 ns, at tt | 19.61 ns |  |  | routed logic | cal_flow |
+| cal_hold_fast | specification | at least 0 ns, at tt | 0.104 ns |  |  | routed logic | cal_flow |
 | decisions | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_dc |
-| idd_pd | own | at most 1 uA, at tt | 0.1167 uA |  |  | extracted int1 | dsm_pd_chop |
-| ones_chop | own | 0.725 to 0.775 | 0.7448 | 0.75 | 0.75 | extracted int1 | dsm_pd_chop |
-| decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
 | int1_offset_range | own | -13.4 to 13.4 mV, 20 samples | -0.5316 to 0.671 mV | -0.5344 to 0.6771 mV | -0.5413 to 0.6781 mV | schematic | int1_offset |
+| chop_residual | own | -50 to 50 uV, 2 samples, at tt | 30.67 to 30.81 uV |  |  | extracted int1 | int1_toggle_charge |
+| chop_known_charge | own | -10 to 10 %, 2 samples, at tt | -5.652 to -5.65 % |  |  | extracted int1 | int1_toggle_charge |
 | ota1_thermal | own | at most 8 uV | 5.925 uV | 5.363 uV | 6.642 uV | schematic | ota1_noise |
 | ota1_flicker | own | at most 8 uV | 6.36 uV | 6.206 uV | 6.66 uV | schematic | ota1_noise |
 | bootsw_over | own | at most 0.5 ns | 0 ns | 0 ns | 0 to 0.45 ns (7 values) | schematic | bootsw_stress |
@@ -73,35 +72,43 @@ corner (both step signs, both phases, both chopper states) lists them all. Rows 
 | quant_vs_plain_10uv | own | at least 0 ns, at ss_cold |  | 0.2298 ns |  | schematic | quant_compare |
 | trim_step_min | own | at least 0.5 LSB | 0.9997 LSB | 0.9996 LSB | 0.9992 LSB | schematic | trim_array |
 | trim_step_max | own | at most 1.5 LSB | 1.001 LSB | 1 LSB | 1 LSB | schematic | trim_array |
-| trim_zero | own | -0.25 to 0.25 mV | 0.000274 mV | 0.0002264 mV | -0.0001122 mV | schematic | trim_array |
-| sndr_goal | own | at least 0 dB | 1.34 dB | 1.41 dB | 0.6 dB | model | model |
-| sndr_chop_goal | own | at least 0 dB | 1.47 dB | 1.55 dB | 0.34 dB | model | model |
-| toggle_hold | own | at least 0.3 ns | 0.6963, 0.865 ns | 0.9768, 1.273 ns | 0.5652, 0.668 ns | schematic | clkgen_check |
-| settle | specification | at most 0.1 %, at ss_cold |  | 0.01831, 0.01608, 0.004897, 0.01241 % |  | extracted int1 | int1_settle |
-| settle_goal | own | at most 0.05 % | 0.003281, 0.01304, 0.002362, 0.01408 % | 0.01831, 0.01608, 0.004897, 0.01241 % | 0.007044, 0.004152, 0.001527, 0.004025 % | extracted int1 | int1_settle |
+| trim_zero | own | -0.25 to 0.25 mV | 0.0002741 mV | 0.0002264 mV | -0.0001122 mV | schematic | trim_array |
+| sndr_goal | own | at least 0 dB | 1.05 dB | 1.25 dB | 0.48 dB | model | model |
+| sndr_chop_goal | own | at least 0 dB | 1.06 dB | 1.57 dB | 0.45 dB | model | model |
+| toggle_hold | own | at least 0.3 ns | 0.568 to 0.871 ns (13 values) | 0.859 to 1.317 ns (12 values) | 0.52 to 0.703 ns (12 values) | schematic | clkgen_check |
+| chop_half_period | own | 32 to 32 cycles | 32 cycles | 32 cycles | 32 cycles | schematic | clkgen_check |
+| chop_first_toggle | own | 32 to 32 cycles | 32 cycles | 32 cycles | 32 cycles | schematic | clkgen_check |
+| chop_static_low | own | at most 0 toggles | 0 toggles | 0 toggles | 0 toggles | schematic | clkgen_check |
+| chop_static_pd | own | at most 0 toggles | 0 toggles | 0 toggles | 0 toggles | schematic | clkgen_check |
+| settle | specification | at most 0.1 %, at ss_cold |  | 0.01736, 0.01492 % |  | extracted int1 | int1_settle |
+| settle_chop | own | at most 0.1 %, at ss_cold |  | 0.00515, 0.03869 % |  | extracted int1 | int1_settle_chop |
+| settle_goal | own | at most 0.05 % | 0.002625, 0.0136 % | 0.01736, 0.01492 % | 0.004854, 0.004488 % | extracted int1 | int1_settle |
+| settle_goal_chop | own | at most 0.05 % | 0.0002905, 0.004257 % | 0.00515, 0.03869 % | 0.000472, 0.01174 % | extracted int1 | int1_settle_chop |
 | area | own | at most 80000 um2 | 7.891e+04 um2 |  |  | layout of int1 | int1 |
+| idd_pd | own | at most 1 uA, at tt | 0.1219 uA |  |  | extracted int1 | dsm_pd_chop |
+| ones_chop | own | 0.725 to 0.775 | 0.75 | 0.75 | 0.75 | extracted int1 | dsm_pd_chop |
+| decisions_chop | own | at most 0 | 0 | 0 | 0 | extracted int1 | dsm_pd_chop |
 
-Figures from CI on commit 2c75d3c (.ci/run in a fresh clone, empty HOME, 2,907 s on 8 cores).
+Figures from CI on commit df70aae (.ci/run in a fresh clone, empty HOME, 4,341 s on 8 cores, two simulations of make chop-offset beside it).
 <!-- end of results table -->
 
-In that CI run both configurations ended in SIGNOFF PASS, with the two items of
-`signoff/pending` printed (the chopped offset's rows, which run outside CI, and the dual
-strong-arm's trail at four crossings). It took 2,907 s on 8 cores against an aim of 30 minutes.
-The longest single runs were `int1_settle` (31 to 32 minutes at each corner), `dsm_dc` (28 to
-29 minutes) and `dsm_pd_chop` (25 to 26 minutes), nine runs side by side with the other benches
-and two simulations of other work on the 8 cores. Each of those runs takes 14 to 18 minutes on
-a less loaded machine (Run time). The run-time aim stands in `signoff/pending` (run_time).
+In that CI run all three configurations (`signoff/dsm.toml`, `signoff/int1.toml` and
+`signoff/modes.toml`) ended in SIGNOFF PASS, with the items of `signoff/pending` printed. It took
+4,341 s on 8 cores and 430 core-minutes against an aim of 30 minutes and 180 core-minutes, and
+its longest run took 48 minutes (Run time). The run-time aim stands in `signoff/pending`
+(run_time).
 
 ## Modes
 
 ### Chopped first integrator
 
 ota1 carries three choppers, driven by the chopper phases C1 and C2 from clkgen. With CHOP low, C1
-stays high and C2 low, so the choppers are closed switches in the signal path. With CHOP high, a
-toggle flip-flop clocked at the start of phase 1 swaps them once a clock period, while ota1 is
-not integrating, so the signal passes the input and folding choppers twice and leaves unchanged,
-and the offset and flicker noise of the input pair, the folding sources and the sinks leave at
-fs/2. Ci1 stays outside every chopper, so int1's charge balance does not change.
+stays high and C2 low, so the choppers are closed switches in the signal path. With CHOP high,
+C1 and C2 swap every 32 clock cycles, at the start of phase 1 while ota1 is not integrating, so
+the chopper period is 64 cycles (fs/64 = 40 kHz). The signal passes the input and folding
+choppers twice and leaves unchanged, and the offset and flicker noise of the input pair, the
+folding sources and the sinks leave at 40 kHz and its odd harmonics. Ci1 stays outside every
+chopper, so int1's charge balance does not change.
 
 | chopper | between | devices (each side, each path) | on-resistance at ss_cold |
 |---|---|---|---|
@@ -109,45 +116,107 @@ fs/2. Ci1 stays outside every chopper, so int1's charge balance does not change.
 | folding | the folding nodes and the PMOS cascodes' sources | 2 x 20 um low-threshold PMOS, L 0.35 um | about 160 ohm |
 | sink | the NMOS cascodes' sources and the sinks | 2 x 4 um NMOS, L 0.15 um | about 190 ohm |
 
-The choppers cost 8% of ota1's crossover at ss_cold, so the tail now carries 112 uA and each
-folding source 92 uA, and ota1 draws about 184 uA. C1 and C2 are non-overlapping by 0.31 ns at
-tt, 0.47 ns at ss_cold and 0.23 ns at ff_hot, and toggle 0.85 ns after P2 falls at tt
-(`clkgen_check`, schematic, CI). The toggle flip-flop's master takes the slave's new state
-0.57 ns or more after its own gate has closed (`toggle_hold_ns`, 0.57 ns at ff_hot). Raise CHOP
-after the supply is up, or hold PD through the ramp, because PD resets the toggle flip-flop and
-sets its first state.
+The choppers cost 8% of ota1's crossover at ss_cold, so the tail carries 112 uA and each folding
+source 92 uA, and ota1 draws about 184 uA.
 
-int2 samples int1's output at the end of phase 1, just after a toggle. `int1_settle` prints that
-sample's distance from a reference copy whose phase 1 is held one period longer
-(`sampled_err_pct`): 0.0072% and 0.0215% with CHOP high at ss_cold on the extracted int1 (CI).
-Its settling error at the end of phase 2 is at most 0.0183% at the three corners in both CHOP
-states (rows `settle` and `settle_goal`, CI) and at most 0.032% at every crossing.
+#### Chopper period
 
-`int1_chop_offset` reads int1's offset in chop mode from its output over 46 cycles at reltol
-1e-6, after 40 cycles for the common-mode loops to settle. D follows a pattern that meets each
-pair of chopper state and D at two output levels, and each such class's change over a cycle is
-fitted against the output level, so the leak of about 1e-3 of the output at each toggle and a
-gain that differs between the chopper states both drop out. A run with a known input fits
-twice, first with no input and then with the known one.
+Every pair of toggles leaves a net charge in Ci1, mostly the mismatch of the input chopper's
+switch charge, and that charge is the same for every pair. Toggled once a cycle, the first cut
+read 321 uV and 246 uV of chopped offset on its first two mismatch samples (schematic, tt), far
+over the project's 50 uV. A longer period divides the same charge over more cycles: the residual
+is the net charge over 64 Cs1. The period is bounded by ota1's flicker corner (about 1.7 kHz at
+the input, so the chopped flicker at 40 kHz sits near 4% of the thermal floor) and by the sinc3
+decimator, whose nulls fall on every odd multiple of fs/64 at each of its rates.
 
-| known input | read against the same run's zero | error | run time |
+clkgen counts the gated phase 1 chain input with five ripple toggle stages, and the last stage's
+falling output clocks the toggle flip-flop that makes C1 and C2. CHOP low or PD high holds every
+stage and the toggle in reset with C1 high, so the first toggle comes at the 32nd phase 1 after
+CHOP rises or PD falls, and every bench knows its toggle cycles. The stages after the first are
+clocked by a falling output, which leaves their slaves transparent in reset, so the reset acts on
+every master as well as on every slave. Each stage's master takes the slave's new state through
+a hold delay of two long inverters, as the toggle's did before. The counter adds 138 transistors
+to clkgen (318 in all), and costs 32% more time an iteration in a whole-circuit run with no
+change in time points (first 8 us of `dsm_pd_chop` at tt, old and new clkgen side by side).
+
+| `clkgen_check`, schematic | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +25 uV | 25.05 uV | +0.05 uV | 42.7 min |
-| -25 uV | -24.99 uV | +0.01 uV | 41.3 min |
-| -50 uV | -49.90 uV | +0.10 uV | 41.6 min |
-| +50 uV | 49.99 uV | -0.01 uV | 43.3 min |
+| first toggle after CHOP rises, cycles | 32 | 32 | 32 |
+| cycles between toggles, both directions | 32 | 32 | 32 |
+| toggles with CHOP low, with PD high | 0, 0 | 0, 0 | 0, 0 |
+| toggle after P2 falls | 2.14 to 2.27 ns | 3.35 to 3.49 ns | 1.70 to 1.75 ns |
+| smallest hold margin of a stage or the toggle | 0.568 ns | 0.859 ns | 0.52 ns |
 
-These are `signoff sim` runs on the matched schematic at tt, the +50 uV one before the toggle
-flip-flop's hold fix. The matched circuit itself reads -13.0 uV with no input, and +0.42 uV with
-int1's input-short switch (XSHORT, a bootstrapped switch across the two bottom plates) taken
-out (+13.9 uV with its two sides swapped), so that switch sets the matched residual. The first
-two mismatch samples, with ota1, bias and the switches drawn, read 321 uV and 246 uV, far over
-the project's 50 uV (schematic, tt). In the first, the two toggle directions leave a net 1.6 fC a
-chopper period in Ci1, most likely the charge mismatch of the input chopper's switches. A run takes 22 to 43 minutes, so the rows
-(`chop_offset`, every mismatch sample within 50 uV, 20 samples a corner; `chop_resolution`,
-each known input within 5 uV) stand in `benches/chop_offset.toml` for `make chop-offset`,
-outside CI. That target and the drift table (`make drift`) have not been run, and the item
-stands in `signoff/pending`.
+These are `signoff sim` runs of this circuit; the rows `chop_half_period`, `chop_first_toggle`,
+`chop_static_low`, `chop_static_pd` and `toggle_hold` judge them in CI. The toggle lands 2.7 ns
+to 3.8 ns before P1E rises, about 190 ns before int2 samples int1. C1 and C2 are non-overlapping
+by 0.23 ns at ff_hot and 0.48 ns at ss_cold. Raise CHOP in phase 2 and after the supply is up, or
+hold PD through the ramp, because the reset sets the first state.
+
+#### Settling after a toggle
+
+Settling is judged in the cycle right after a toggle, where it is worst. `int1_settle` holds
+CHOP low and `int1_settle_chop` raises CHOP in phase 2 of cycle 1 and puts its steps in cycles
+33 and 65, one after the toggle into C1 low and one after the toggle back, so both step signs
+meet both chopper states. Each is one copy whose step cycle's phase 1 and phase 2 last one
+period longer, and each phase is read at its normal end and at its held end. That gives the
+settling error at the end of phase 2 (`err_pct`) and the error of int2's sample at the end of
+the toggle's phase 1 (`sampled_err_pct`). At ss_cold on the extracted int1 the one-copy figures
+agree with a second copy whose phases are not held within 0.0013% in every case. The two
+benches took 6.6 and 12.8 minutes at ss_cold (`signoff sim`, machine shared), against 25 minutes
+for the earlier bench with two copies in both states, and 8.8 and 17.8 minutes in CI. The rows `settle` and `settle_goal` read
+`int1_settle`, and the project's rows `settle_chop` (the specification's 0.1% at ss_cold) and
+`settle_goal_chop` (0.05% at every corner) read `int1_settle_chop`. The negative step after a
+toggle at ss_cold reads 0.039% with CHOP high (0.012% with the chopper of fs/2). A waveform run
+shows ota1's output common mode dipping to 0.81 V to 0.83 V in each phase 1 and recovering with
+a time constant of about 250 ns, and about 3e-3 of that recovery reaches the differential
+output with C1 high. It is within both limits, and its cause, ota1's common-mode loop, is not
+mended.
+
+#### Chopped offset
+
+CI reads the part of the chopped offset that the period sets. `int1_toggle_charge` holds the
+extracted int1 with int2 as load, clkgen with its counter and bias, and reads the net charge that
+one pair of toggles leaves in Ci1 with the clock running, so that the switched-capacitor
+common-mode feedback keeps refreshing. The counter's wait runs on a 130 ns clock, and the cycles
+around each toggle at the real period. Four cycles before each toggle the run stops, reads
+int1's output and sets the input for one cycle, so that each toggle starts within 0.6 mV of
+zero and its 1e-3 loss adds nothing. Each jump is taken against later cycles with the same D in
+the new chopper state, and `chop_residual_uv` is the pair's charge over 64 Cs1 at the input. A
+known 6.4 fC (two bench capacitors of 4 fF stepped by 0.8 V onto Cs1's top plates in phase 2)
+shows the resolution in the same run. Tightening reltol to 1e-5 and chgtol to 1e-16 moved the
+toggle charges by under 0.01 fC on the matched circuit, at five times the run time.
+
+| mismatch sample (tt, extracted int1) | toggle charge | `chop_residual_uv` | known charge read | run time |
+|---|---|---|---|---|
+| 1 | +3.945 fC | +30.81 uV | -5.65% | 5.6 min |
+| 2 | +3.926 fC | +30.67 uV | -5.65% | 5.6 min |
+| 3 | +0.134 fC | +1.05 uV | -5.57% | 5.6 min |
+
+The known charge reads 5.6% low because it is referred through a copy of the kit capacitor,
+which lacks the extraction's 117 fF of wiring across Cs1, and the residual does not depend on
+that copy. CI judges two samples at tt (`chop_residual` within 50 uV, `chop_known_charge` within
+10%), because a run takes 6 to 8 minutes. The bench has not been run at ss_cold or ff_hot.
+
+The closed-loop reading stays outside CI. `int1_chop_offset` runs 40 cycles for the common-mode
+loops to settle and then fits 128 cycles, two chopper periods, at reltol 1e-6: D follows a
+pattern that meets each pair of chopper state and D at two output levels, and the toggle cycles
+are fitted for one charge in each direction and a common loss. `make chop-offset` runs four
+mismatch samples and the matched circuit at tt with the seeds of `int1_toggle_charge`, and
+`make chop-resolution` the known inputs. A sample takes one to two hours.
+
+The check that the residual follows the period was run first, on the two samples of the first
+cut with a toggle every second cycle (the counter tapped after its first stage, in a patched
+copy). It read -121 uV and -380 uV against 321 uV and 246 uV every cycle, which is not a halving,
+but the two readings are of different circuits: the counter's devices come ahead of int1 in the
+netlist, so for the same seed every device of int1 and ota1 drew another value. The fit of the
+every-second-cycle runs separates the cycles that hold a toggle from those that do not. Their
+toggle parts (-280 and -1456 uV cycles a pair) predict about -55 uV and -39 uV at 64 cycles, and
+their part that the period does not set reads -50.5 uV and -16.1 uV (samples 1 and 2,
+schematic, tt). That part is not toggle charge, `int1_toggle_charge` does not see it, and its
+source is not found. The chopped offset therefore stands in `signoff/pending` (chop_offset), as
+does the drift table (`make drift`, which reads `int1_offset` with CHOP low and
+`int1_toggle_charge` with CHOP high at -20, 27 and 85 C and has not been run).
 
 ### Power-down
 
@@ -162,12 +231,16 @@ measured supply (`benches/ibias_mirror.inc`), as the chip's bias generator would
 
 `dsm_pd_chop` runs the whole modulator from the supply ramp with PD high, prints `idd_pd_ua`,
 then drops PD with CHOP high and a +300 mV input and counts the ones over cycles 65 to 256 after
-PD falls, with `against_int2` and the supply current in chop mode. In CI (commit 2c75d3c, joined
-extraction of int1) it read 0.117 uA, 0.059 uA and 8.17 uA with PD high at tt, ss_cold and
-ff_hot, then ones densities of 0.745, 0.750 and 0.750 with no decision against int2, and
-278.4 uA at tt in chop mode, 2.8 uA over `dsm_dc` with CHOP low. At ff_hot the power-down
-current is leakage, most of it in clkgen's wide drivers and the quantizer (a per-block split on
-the schematic gave 5.4 uA and 2.3 uA).
+PD falls, three whole chopper periods, with `against_int2` and the supply current in chop mode.
+It stops if C1 stands in any judged cycle in another state than the toggles at every 32nd cycle
+after PD falls give. It has a configuration of its own, `signoff/modes.toml`, so that its three
+runs, the longest of CI, start at once. In CI (commit df70aae, joined extraction of int1) it
+read 0.122 uA, 0.059 uA and 9.05 uA with PD high at tt, ss_cold and ff_hot, then a ones density
+of 0.750 at every corner with no decision against int2, and 276.0 uA at tt in chop mode, 0.3 uA
+over `dsm_dc` with CHOP low now that the chopper drivers switch once in 32 cycles. At ff_hot the
+power-down current is leakage, most of it in clkgen's wide drivers and the quantizer (a
+per-block split on the schematic gave 5.4 uA and 2.3 uA before the counter, whose 138
+transistors add about 0.9 uA at ff_hot).
 
 ## Layout
 
@@ -233,29 +306,90 @@ limit at reltol 1e-4, with `against_int2` at zero as the proof that every decisi
 int2.
 
 The circuit with the choppers and the power-down first took 29.8 minutes for `dsm_dc` and
-43.1 minutes for `dsm_pd_chop` at tt with the same settings. We measured where the time goes with
-`rusage` over the first 8 us of `dsm_dc` at tt. The new circuit takes 10,961 time points there
-against 10,995 on the previous one, so the choppers and the power-down add no time points, but
-each point costs about 1.4 times as much (82 s against 57 s, one loaded machine), because int1
-holds 105 instances against 85 and clkgen and the trim array hold 176 and 97 transistors. About
-450 of the 490 points of each clock period fall within 25 ns of the four phase edges, and 28% of
-all points are rejected and taken again. Of the 82 s, 48 s load the devices and 28 s factor and
-solve the matrix.
+43.1 minutes for `dsm_pd_chop` at tt with the same settings, and KLU (`.options klu`) then took a
+third off each time point with the same figures to the last printed digit, so every
+whole-circuit bench and the settling and step benches set it. The device bypass (`bypass=1`)
+moved one decision of 192, so it is not used.
 
-| `dsm_dc` at tt, fingers joined, 10 ns step limit | first 8 us (user time) | whole run | ones | against_int2 | idd |
-|---|---|---|---|---|---|
-| default sparse solver | 73.6 s | 18.7 min | 0.744792 | 0 | 275.544 uA |
-| KLU (`.options klu`) | 50.0 s | 13.4 min | 0.744792 | 0 | 275.545 uA |
-| KLU and device bypass (`bypass=1`) | 41.8 s | 10.8 min | 0.750000 | 0 | 275.63 uA |
+### Profile
 
-The three short runs ran side by side, and the whole runs on a machine shared with five to eight
-other runs. KLU gives the same figures to the last printed digit, so every whole-circuit bench
-and the settling and step benches set it. The device bypass moved one decision of 192, so it is
-not used. With KLU, `dsm_dc` at ss_cold took 14.7 minutes and `dsm_pd_chop` at tt 18.1 minutes
-(`signoff sim`, machine shared), against 41 and 45 minutes in the CI run of commit b2faade. In
-the CI run of the results above, with nine long runs and two other simulations on the 8 cores,
-the same benches took 25 to 29 minutes, and `int1_settle`, which now runs at reltol 1e-4 so that
-the chopper toggles are resolved, 31 to 32 minutes.
+`rusage` over the first 8 us of `dsm_dc` at tt on the extracted int1 (the circuit before the
+counter, one run on a loaded machine): 10,961 time points, 7,943 accepted and 3,018 rejected,
+43,235 Newton iterations and 3,016 circuit equations, 79.0 s of analysis, of which 56.5 s load
+the devices, 11.7 s factor and 2.8 s solve the matrix. The same 8 us of `dsm_pd_chop` hold PD
+high and take 1,959 points and 13.8 s. About 450 of the 490 points of a clock period fall near
+the four phase edges. A step limit of 20 ns instead of 10 ns saved 1% of the iterations, the
+Gear method cost 33% more, and a truncation error tolerance (`trtol`) of 14 and 28 saved 14% and
+35%. The whole circuit by block (the extracted int1 with its fingers joined):
+
+| block | transistors | other devices | internal nodes |
+|---|---|---|---|
+| clkgen, with the chopper counter | 318 (180 before the counter) | 0 | 124 |
+| int1 (extracted) | 128 | 947 (MIMs and wiring capacitors) | 81 |
+| int2 with ota2 and six bootsw | 101 | 47 | 98 |
+| trimdac | 97 | 163 (126 unit MIMs, divider) | 59 |
+| quant | 29 | 8 | 12 |
+| bias | 22 | 10 | 8 |
+| dsm, in all | 695 | 1,181 | 437 |
+
+The device load sets the time, so the counter's 138 transistors cost 32% more time an iteration
+in a whole-circuit run with the same time points (first 8 us of `dsm_pd_chop` at tt, old and
+new clkgen side by side).
+
+### Measures
+
+| measure | saving | proof |
+|---|---|---|
+| each configuration runs with its share of the cores (dsm 3, int1 2, modes 3 of 8), so that together they fill the machine and no more | runs no longer slow each other beyond the cores | the run times below |
+| `dsm_pd_chop` in a configuration of its own, so that its runs start first | its runs no longer wait for the 100 runs ahead of them in `signoff/dsm.toml` | the same |
+| `int1_settle` as one copy in each of two benches, one a CHOP state | the longest settling run from 25 to 13 minutes; about the same core-minutes, since the chop steps now follow toggles 32 cycles apart | one copy against two at ss_cold within 0.0013% |
+| `dsm_dc` at `trtol=28` | 34% of the iterations over the whole run at tt | ones, `against_int2` at 0 and `idd` within 0.1 uA at tt, the same ones at ss_cold and ff_hot |
+| `trim_weights` with bench phases in place of clkgen | 4 times faster a sample (16 s against 65 s) | weights within 0.0003 mV without mismatch |
+
+`dsm_pd_chop` keeps the usual tolerance, because at `trtol=28` its counter gained 16 counts once
+at tt, which its guard on C1 caught (`doc/failures.md`).
+
+### The last CI run
+
+`scripts/run_time.py` writes this table from the run folders of CI on commit df70aae (fresh
+clone, empty HOME, 8 cores), each run's minutes from its deck's time to its log's. Two
+simulations of `make chop-offset` ran beside it on the same machine.
+
+| configuration | bench | runs | longest run (min) | core-minutes |
+|---|---|---|---|---|
+| modes | dsm_pd_chop | 3 | 48.1 | 141.5 |
+| dsm | dsm_dc | 3 | 25.1 | 70.8 |
+| int1 | int1_settle_chop | 3 | 17.8 | 48.8 |
+| int1 | int1_settle | 3 | 8.8 | 25.8 |
+| dsm | model | 3 | 7.1 | 20.7 |
+| dsm | trim | 60 | 0.5 | 20.6 |
+| dsm | quant_offset | 30 | 0.9 | 20.1 |
+| dsm | fault int2_cs2b_size: model | 3 | 8.0 | 19.7 |
+| dsm | trim_array | 3 | 4.9 | 14.3 |
+| dsm | int1_toggle_charge | 2 | 6.5 | 13.1 |
+| dsm | fault clkgen_counter_carry: clkgen_check | 3 | 4.3 | 10.7 |
+| dsm | clkgen_check | 3 | 2.5 | 6.8 |
+| dsm | quant_delay | 1 | 5.0 | 5.0 |
+| dsm | cal_flow | 1 | 2.6 | 2.6 |
+| dsm | fault quant_latch_length: quant_delay | 1 | 2.6 | 2.6 |
+| dsm | cal_sim | 1 | 1.9 | 1.9 |
+| dsm | fault cal_rounding_count: cal_sim | 1 | 1.9 | 1.9 |
+| dsm | int1_offset | 60 | 0.0 | 0.8 |
+| dsm | quant_compare | 1 | 0.8 | 0.8 |
+| dsm | fault ota1_chopper_crossover: int1_loop | 3 | 0.3 | 0.8 |
+| dsm | int1_loop | 3 | 0.2 | 0.6 |
+| dsm | ota1_noise | 3 | 0.1 | 0.2 |
+| dsm | bootsw_stress | 3 | 0.1 | 0.2 |
+| dsm | int2_loop | 3 | 0.0 | 0.1 |
+
+That run took 4,341 s (72 minutes) and 430 core-minutes, and its longest run was
+`dsm_pd_chop` at ss_cold, 48.1 minutes, against the aims of 30 minutes, 180 core-minutes and
+20 minutes a run. The three `dsm_pd_chop` runs alone took 141 core-minutes: each whole-circuit
+cycle costs 32% more with the counter, and the run holds 272 cycles at the usual tolerance. On a
+machine of 2 cores the run would not end within CI's 120 minutes. The budget stands in
+`signoff/pending` (run_time) with these figures. The next measures are a leaner counter (about
+28 transistors can go), the dsm share raised once the modes runs end, and a whole-circuit chop
+run that the truncation tolerance does not break.
 
 ## Crossings
 
@@ -287,7 +421,7 @@ and layout, with the choppers, the power-down and the compact int1.
 | IBIAS | input | 10 uA bias current, pushed in |
 | CLK | input | 2.56 MHz sampling clock |
 | SHORT | input | high shorts the sampled input for the offset search |
-| CHOP | input, static | high chops ota1 at fs/2 |
+| CHOP | input, static | high chops ota1, with a chopper period of 64 cycles |
 | PD | input, static | high powers the modulator down: bias, OTAs, quantizer and clocks off, DOUT low |
 | TRIM5 to TRIM0 | input | trim code, 32 is zero, (code - 32) x 0.5 mV at the input |
 | DOUT | output | bit stream, valid on the falling edge of CLK |
@@ -300,7 +434,7 @@ and layout, with the choppers, the power-down and the compact int1.
 | ota1, ota2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded-cascode OTAs with switched-capacitor common-mode feedback, ota1 with its three choppers, typed out by `scripts/ota.py` |
 | bootsw | `circuits/bootsw.spice` | bootstrapped NMOS switch |
 | quant | `circuits/quant.spice` | dual strong-arm comparator with a NOR output latch |
-| clkgen | `circuits/clkgen.spice` | non-overlapping phases, early phases, comparator clock, gated switch controls, chopper phases and power-down |
+| clkgen | `circuits/clkgen.spice` | non-overlapping phases, early phases, comparator clock, gated switch controls, the chopper counter and phases, and power-down |
 | trimdac | `circuits/trimdac.spice` | 6-bit trim array on Cs1's top plates with the divider's power-down switch, typed out by `scripts/trimdac.py` |
 | int1, int2 | `circuits/int1.spice`, `circuits/int2.spice` | integrators around ota1 and ota2 |
 | int1 layout | `layout/int1.py` | draws int1 from its schematic into `build/gds/int1.gds` |
@@ -323,9 +457,12 @@ gain. int1 slews and then settles linearly within its window. At the input the m
 sampled noise of int1's switch and capacitor network (an estimate from `.noise`), ota1's
 thermal noise as white samples, its flicker
 noise as a sum of eleven seeded first-order sections from 1 Hz to 100 kHz, the input offset and
-the trim of the current code. In chop mode ota1's offset and flicker change sign each period,
-since they sit between the choppers, and a residual offset of the choppers' injection can be
-added. The quantizer decides on int2's held output plus its offset, and
+the trim of the current code. In chop mode ota1's offset and flicker change sign at every
+toggle, 32 cycles apart from the 32nd cycle with CHOP high, as clkgen's counter does, because
+they sit between the choppers. At each toggle int1's output loses `toggle_loss` of itself
+(1e-3, as the chopped-offset bench measured on the chopper of fs/2), and a residual offset of the
+choppers' injection (`chop_residual_uv`) can be added. The quantizer decides on int2's held
+output plus its offset, and
 both outputs are held within 0.7 V differential, the OTAs' designed linear swing.
 
 The `model` bench (`benches/model.py`) takes every parameter from runs at its own corner,
@@ -343,9 +480,11 @@ through signoff's header and netlist:
   `.noise` of `int1_network` in each phase with the phases held;
 - the trim step from the array's bit weights (`benches/trim_weights.sp`).
 
-It then runs a -6 dBFS 1 kHz sine over 131,072 cycles after 1,024 to settle, once with CHOP low
-and once with CHOP high, measures SNDR with `measure/spectrum.py` (`sndr_db`, `sndr_chop_db`),
-and runs the `dsm_dc` case (+300 mV, ones over cycles 33 to 224). The
+It then runs a -6 dBFS 1 kHz sine over 131,072 cycles after 1,024 to settle, four records with
+the noise seeds 1 to 4 with CHOP low and four with CHOP high, measures each with
+`measure/spectrum.py`, and prints each mode's SNDR as the mean noise power of its four records
+(`sndr_db`, `sndr_chop_db`, each record as `sndr_record_db` and `sndr_chop_record_db`). It then
+runs the `dsm_dc` case (+300 mV, ones over cycles 33 to 224). The
 quantizer offset is held at 18 mV, three times its design sigma. `make model-sweep` runs the
 model over DC inputs from -1.0 to +1.0 of full scale at the three corners and writes
 `doc/model_sweep.md`.
@@ -355,16 +494,18 @@ model over DC inputs from -1.0 to +1.0 of full scale at the three corners and wr
 | a1, a2, b2 | 0.2523, 0.2500, 0.1250 | 0.2521, 0.2528, 0.1264 | 0.2526, 0.2473, 0.1236 |
 | Cs1 | 2.129 pF | 2.385 pF | 1.887 pF |
 | ota1, ota2 DC gain | 68.9 dB, 64.6 dB | 69.9 dB, 66.5 dB | 65.4 dB, 60.1 dB |
-| int1 slew rate (differential), time constant | 53.6 V/us, 7.07 ns | 23.4 V/us, 9.38 ns | 69.2 V/us, 9.22 ns |
-| int1 settling window (model), phase 2 | 154.6 ns, 186.2 ns | 151.2 ns, 182.8 ns | 166.0 ns, 187.8 ns |
+| int1 slew rate (differential), time constant | 53.2 V/us, 7.08 ns | 23.4 V/us, 9.38 ns | 69.2 V/us, 9.20 ns |
+| int1 settling window (model), phase 2 | 154.7 ns, 186.3 ns | 151.2 ns, 182.8 ns | 166.0 ns, 187.8 ns |
 | sampled noise of int1's network, in band (estimate from .noise) | 8.10 uV | 6.98 uV | 9.47 uV |
 | ota1 thermal (estimate from .noise), flicker in band | 5.93 uV, 6.36 uV | 5.36 uV, 6.21 uV | 6.64 uV, 6.66 uV |
 | trim step | 0.503 mV | 0.542 mV | 0.465 mV |
-| int1, int2 peak at -6 dBFS (differential) | 0.411 V, 0.175 V | 0.412 V, 0.178 V | 0.414 V, 0.174 V |
-| SNDR, CHOP low | 82.34 dB | 82.41 dB | 81.60 dB |
-| SNDR, CHOP high | 82.47 dB | 82.55 dB | 81.34 dB |
+| int1, int2 peak at -6 dBFS (differential) | 0.413 V, 0.175 V | 0.413 V, 0.178 V | 0.415 V, 0.174 V |
+| SNDR, CHOP low, four records (mean noise power) | 82.05 dB | 82.25 dB | 81.48 dB |
+| records, CHOP low | 82.34, 81.55, 81.80, 82.58 dB | 82.41, 82.77, 81.92, 81.94 dB | 81.60, 81.41, 81.37, 81.55 dB |
+| SNDR, CHOP high, four records (mean noise power) | 82.06 dB | 82.57 dB | 81.45 dB |
+| records, CHOP high | 82.08, 82.75, 81.45, 82.04 dB | 82.51, 82.72, 82.53, 82.52 dB | 81.44, 80.75, 81.76, 81.96 dB |
 
-All from the model bench in CI on commit 2c75d3c, with the fingers of the extracted int1
+All from the model bench in CI on commit df70aae, with the fingers of the extracted int1
 joined. a1 includes the extraction's wiring across the
 plates of Cs1 and of Ci1. The largest step in normal operation,
 0.225 V, stays near int1's linear range (slew rate times time constant, 0.22 V to 0.64 V), so
@@ -375,10 +516,23 @@ the summing nodes held, since ota1's own noise is in its thermal line), integrat
 to the charge variance at the end of the phase and refers it to the input through Cs1. Each
 phase gives close to 2kT/Cs1 a sample, about 4kT/Cs1 in all, where the model first took the
 bound of 8kT/Cs1, which counted both phases twice. That change alone raised the model's SNDR by
-0.4 dB to 1.6 dB (design review, DR26). Chopping moved the SNDR by +0.13 dB at tt, +0.14 dB at
-ss_cold and -0.26 dB at ff_hot in this run. ota1's flicker (6.4 uV in band at tt) is one of
-several noise lines of similar size (sampled 8.1 uV, thermal 5.9 uV), so taking it out of the
-band gains little. The sweep of the previous circuit kept the ones density within 0.0003 of the
+0.4 dB to 1.6 dB (design review, DR26).
+
+One record's SNDR spreads with the noise seed by 0.33 dB (CHOP low) and 0.48 dB (CHOP high) at
+one sigma at ff_hot (12 seeds, the model alone with the ff_hot parameters), as much as the
+margin over the project's 81 dB there. A single record had read 81.60 dB plain and 81.34 dB
+chopped at ff_hot, a loss from chopping, while the 12 seeds of that model gained 0.42 dB. At
+ff_hot the lines add up as follows: quantization and distortion alone read 84.64 dB, thermal
+(6.64 uV) and sampled noise (9.47 uV) predict 81.93 dB, where the runs without flicker averaged
+82.05 dB, and flicker (6.66 uV) predicts 81.30 dB, where the plain runs averaged 81.43 dB. Taking
+out the flicker is worth about 0.63 dB once the quantization noise is counted. With the 64-cycle
+period and no toggle loss the chopped runs averaged 81.98 dB, the level without flicker, so the
+flicker moved to 40 kHz leaves nothing measurable in band. The 1e-3 toggle loss costs 0.47 dB, a
+noise line of about 5.7 uV at the input, since a share of int1's output (0.155 V rms at the
+toggles) is taken once every 32 cycles, so chopped and plain end level at ff_hot (81.51 dB
+against 81.43 dB, means of 12 seeds). The rows `sndr_goal` and `sndr_chop_goal` judge the mean
+of four records, 0.48 dB and 0.45 dB over the goal at ff_hot in CI, where one chopped record read
+80.75 dB. The sweep of the previous circuit kept the ones density within 0.0003 of the
 ideal from -0.95 to +0.95 of full scale at every corner, and int2 reached the model's 0.7 V
 limit only at 0.95 of full scale and beyond (`doc/model_sweep.md`, not run again on this
 circuit).
@@ -396,12 +550,22 @@ DOUT holds its decision. PD reaches the logic through a two-flop synchronizer. I
 before done, the search starts again once PD falls; after done, the code is kept through any
 power-down.
 
+A trim code holds only in the CHOP state in which it was found. The trim enters at the summing
+nodes, outside the input chopper, while ota1's offset sits between the choppers, so a code found
+with CHOP low cancels ota1's offset, and once CHOP rises the chopper removes that offset and
+leaves the trim. CHOP therefore reaches cal through a two-flop synchronizer too, and every change
+of it starts the search again from the MSB with SHORT high, before or after done. A part that
+leaves reset with CHOP high starts again at the third falling edge, two cycles late. Each
+8,192-cycle count holds exactly 128 chopper periods, so the chopped offset averages out within
+it.
+
 | port | direction | function |
 |---|---|---|
 | clk | input | the modulator's CLK |
 | rst_n | input | asynchronous reset, active low |
 | dout | input | DOUT, sampled on the falling edge of clk |
 | pd | input | the modulator's PD |
+| chop | input | the modulator's CHOP |
 | trim[5:0] | output | TRIM5 to TRIM0, 32 (zero trim) in reset |
 | short | output | SHORT, high from reset until done |
 | done | output | high once the code is held |
@@ -420,16 +584,31 @@ The `cal_sim` bench (`benches/cal_sim.sv`, run by `make cal-sim`) searches aroun
 noise on, with an ideal trim table and with unequal bit weights: offsets a quarter step either
 side of half-step points at both range ends and mid-range, beyond both ends, at zero, a reset in
 the middle of a count, a power-down in the middle of a count and in the rounding step (the search
-starts again), a power-down after done (the code is kept), and a reset from time zero that
-counts any unknown output. Each search is
+starts again), a power-down after done (the code is kept), CHOP raised after done and lowered
+again (a search in each state, the chopped one around the model in chop mode), CHOP changed
+twice during a search (it starts again from the MSB each time), CHOP high out of reset, and a
+reset from time zero that counts any unknown output. Each search is
 checked against its own counts of DOUT, against the nearest code of the table, and for the
 sequence of SHORT, done and TRIM. Where the two candidate counts of the rounding step tie, either
 code is accepted, because one count can err by about one count from the integrators' states at
 the window ends.
 
+In the `chop_done` case (3.02 mV of offset, a chopped residual of -1.02 mV) the search finds
+code 26 with CHOP low and code 34 once CHOP rises, and code 26 again once it falls. Kept in chop
+mode, code 26 would leave -4.02 mV at the input against -0.02 mV for code 34. The residuals of
+these cases are far larger than the circuit's, so that the chopped code moves off mid-scale.
+With the restart taken out of a copy of `cal.sv`, the bench reports 12 failures. `cal_sim` takes
+about 2 minutes, and `cal_flow` on the changed logic reads no violation, setup slack of
+19.149 ns and 19.611 ns and hold slack of 0.572 ns and 0.104 ns at the slow and fast corners
+(`signoff sim`, before CI; the CI figures are in Results).
+
 The `trim` bench (`benches/trim.py`) runs one mismatch sample at a time: int1's offset from the
 `int1_offset` deck, the array's code-0 level and bit weights from `benches/trim_weights.sp`, and
-ota1's noise, then the search in `rtl/cal.sv` around the model with that offset, table and noise.
+ota1's noise, then the search in `rtl/cal.sv` around the model with that offset, table and noise,
+with CHOP low. `trim_weights` drives the array's phases from bench sources in clkgen's order,
+which gives the same weights as clkgen within 0.0003 mV without mismatch in less than half the
+time. A mismatch sample draws other values than it did under clkgen, because the draws follow
+the netlist's order.
 
 `flow/run.sh` (`make flow`) takes `rtl/cal.sv` through the stock OpenROAD flow for sky130hd with
 its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, the kit's nearest to the
@@ -460,6 +639,7 @@ is a deliberate test bug.
 | `tests/faults/int2_cs2b_size.patch` | int2's Cs2b drawn at half its area | `sndr` on the model, 72.71 dB to 74.33 dB |
 | `tests/faults/cal_rounding_count.patch` | the rounding step compares with the sixth step's count instead of the kept code's | `cal_bench`, 10 failures |
 | `tests/faults/ota1_chopper_crossover.patch` | the folding chopper's cross-over pair copied from the straight pair, so ota1 inverts with C2 high | `pm_ota1`: `int1_loop` stops on the loop's sign |
+| `tests/faults/clkgen_counter_carry.patch` | the toggle flip-flop clocked by stage 4 of the counter, the carry taken one stage early | `chop_half_period` and `chop_first_toggle`, 16 cycles at every corner |
 
 ## Use
 
@@ -475,7 +655,8 @@ make layout     # draws int1 into build/gds/int1.gds
 make extracted  # extracts int1 and joins its fingers into build/extracted/int1_merged.spice
 make test       # signoff run on every configuration in signoff/, side by side
 make crossings  # block benches at the crossings of the ranges, written to doc/crossings.md
-make chop-offset  # the chopped offset, 20 mismatch samples a corner and the known inputs (hours)
+make chop-offset  # closed-loop chopped offset, four mismatch samples and the matched circuit at tt (hours)
+make chop-resolution  # the closed-loop bench's known inputs on the matched circuit (hours)
 make drift      # offset drift at -20, 27 and 85 C with CHOP low and high, a few samples
 make switches   # switch on-resistance at each corner, written to doc/switches.md
 make model      # the model bench at tt: block runs, then the model's sine and DC runs
@@ -492,9 +673,10 @@ designing, for example `signoff sim signoff/dsm.toml clkgen_check --corner ss_co
 non-overlap and early-phase lead), `signoff sim signoff/dsm.toml trim_array --corner tt` (all 64
 trim codes in about 70 s) or `signoff sim signoff/dsm.toml quant_compare --corner tt --at vin=30u`
 (both comparators at another input). `int1_offset` is one deck for one mismatch sample, so a
-trim search can call it. `signoff sim signoff/dsm.toml int1_chop_offset --corner tt --schematic
---at known=25e-6` reads a known input difference in chop mode (about 40 minutes), and `dsm_pd_chop` runs the
-power-down and chop modes on the whole circuit. The whole-modulator benches run at
+trim search can call it. `signoff sim signoff/dsm.toml int1_toggle_charge --corner tt` reads
+the toggle charge of the matched circuit (about 8 minutes), and `signoff sim signoff/modes.toml
+dsm_pd_chop --corner tt` runs the power-down and chop modes on the whole circuit. The
+whole-modulator benches run at
 `reltol=1e-4`, without which a quarter of the quantizer's decisions went against int2's output. CI runs `.ci/run`, which
 installs what it needs, draws the layout, runs `make test` and prints the pending list.
 
