@@ -397,8 +397,10 @@ run that the truncation tolerance does not break.
 specification's ranges cross (slow and cold, fast and hot at 1.62 V, slow and hot, passives
 against transistors, and sf and fs for the latches and the clock logic), and the whole modulator
 at 0.8 of full scale and from an overload. It writes `doc/crossings.md` with each figure that
-the benches print, its corner and the command. The run recorded there was made on this circuit
-and layout, with the choppers, the power-down and the compact int1.
+the benches print, its corner and the command. The run recorded there was made with the
+choppers, the power-down and the compact int1, but before the chopper counter, when the choppers
+toggled every cycle. It has not been made again on the counter, and the crossings script does
+not know `int1_settle_chop` yet (`signoff/pending`, crossings_rerun).
 
 - int1's extracted settling error stays within 0.032% at every crossing, in both chopper states,
   against the specification's 0.1% and the project's 0.05%.

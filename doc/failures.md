@@ -386,3 +386,18 @@ named where it was a bench of the project.
   sources with clkgen's order and margins. Without mismatch every weight agrees with clkgen's
   phases within 0.0003 mV and code 32 within 0.0001 mV (tt), and a run takes 16 s against 34 s
   with the clkgen of before the counter, the two side by side.
+- **clkgen_check too slow for four toggles.** A step limit of 0.1 ns over 131 periods ran for
+  more than 10 minutes, and a 1 ns limit moved a phase non-overlap by 0.7 ns (ff_hot). The bench
+  now measures the phase edges in a short run at 0.1 ns and counts the toggles in a second run of
+  52 us at a 10 ns limit. Against 1 ns no figure moved by more than 30 ps at tt, and a corner
+  takes 2.5 minutes instead of 5.
+- **One copy could not give the old sampled error.** Read alone, the reference copy of the old
+  two-copy settling bench gave the same `err_pct` within 0.00004% at ss_cold, but not the error
+  of int2's sample at the end of the phase 1 after the step (0.0001% to 0.0037% against 0.0057%
+  to 0.023%), because the residual left at the end of phase 2 is not recovered in that phase.
+  The benches now read int2's sample at the end of the toggle's own phase 1 and hold that phase,
+  which one copy reads exactly.
+- **Chop preset beyond the swing limit.** The first chop-mode settling bench left int1 at
+  +0.845 V before its negative step, because the trim array at code 63 (15.5 mV at the input)
+  walks int1 up by about 4 mV a cycle while D and DB take turns over the 32 cycles to the first
+  toggle. The bench now alternates for 24 cycles and presets for 7, which leaves +0.727 V.
