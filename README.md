@@ -214,9 +214,25 @@ every-second-cycle runs separates the cycles that hold a toggle from those that 
 toggle parts (-280 and -1456 uV cycles a pair) predict about -55 uV and -39 uV at 64 cycles, and
 their part that the period does not set reads -50.5 uV and -16.1 uV (samples 1 and 2,
 schematic, tt). That part is not toggle charge, `int1_toggle_charge` does not see it, and its
-source is not found. The chopped offset therefore stands in `signoff/pending` (chop_offset), as
-does the drift table (`make drift`, which reads `int1_offset` with CHOP low and
-`int1_toggle_charge` with CHOP high at -20, 27 and 85 C and has not been run).
+source is not found. The chopped offset therefore stands in `signoff/pending` (chop_offset).
+
+`make drift` reads each mismatch sample at -20, 27 and 85 C at tt, with CHOP low from
+`int1_offset` (ota1 and bias, schematic) and with CHOP high from `int1_toggle_charge` (the toggle
+part only, extracted int1), and fits a line through the three. The two benches draw their
+samples over different netlists, so a sample's two rows are not one circuit, and the chopped rows
+leave out the part that the period does not set. `make drift JOBS=6`, 18 runs in 15 minutes:
+
+| sample | CHOP | -20 C | 27 C | 85 C | drift |
+|---|---|---|---|---|---|
+| 1 | low | 288.78 uV | 280.86 uV | 273.86 uV | -0.141 uV/C |
+| 1 | high | 29.14 uV | 30.81 uV | 31.41 uV | 0.021 uV/C |
+| 2 | low | 529.78 uV | 532.36 uV | 541.40 uV | 0.112 uV/C |
+| 2 | high | 28.78 uV | 30.67 uV | 31.21 uV | 0.023 uV/C |
+| 3 | low | -185.11 uV | -190.23 uV | -199.74 uV | -0.140 uV/C |
+| 3 | high | -0.54 uV | 1.05 uV | 1.21 uV | 0.016 uV/C |
+
+The toggle part drifts by about a sixth of the plain offset's drift, and every reading stays
+within 32 uV from -20 C to 85 C.
 
 ### Power-down
 
