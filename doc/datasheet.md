@@ -129,8 +129,10 @@ capacitor, and that charge divides over the cycles of a period. CI reads it as a
 input (`chop_residual`, two mismatch samples at tt, +30.8 uV and +30.7 uV on the extracted
 int1), against the project's aim of 50 uV. A further part of the chopped offset, which the
 period does not set, read -50.5 uV and -16.1 uV on two samples (schematic, tt), and its source
-is not found, so the chopped offset is open. Settling is judged in the cycle after each swap in
-both directions (rows `settle_chop` and `settle_goal_chop`).
+is not found, so the chopped offset is open. The toggle part drifts by 0.016 uV/C to
+0.023 uV/C from -20 C to 85 C on three samples, against 0.11 uV/C to 0.14 uV/C for the plain
+offset (`make drift`, tt). Settling is judged in the cycle after each swap in both directions
+(rows `settle_chop` and `settle_goal_chop`).
 
 A trim code holds only in the CHOP state in which it was found, so the calibration logic
 searches again on every change of CHOP (Calibration sequence).
@@ -235,6 +237,6 @@ ring below (`make layout-png`).
 
 The items that stand in `signoff/pending` are open: the chopped offset, whose toggle part meets
 the project's 50 uV on the samples run but whose part that the chopper period does not set is
-unexplained and reached 50.5 uV on one sample; the drift table; the model's chop-mode residual
+unexplained and reached 50.5 uV on one sample; the model's chop-mode residual
 and toggle loss from a bench; the crossings run on the circuit with the chopper counter; the
 dual strong-arm's trail behind a plain strong-arm at four crossings; and the CI run-time budget.
