@@ -203,7 +203,10 @@ loops to settle and then fits 128 cycles, two chopper periods, at reltol 1e-6: D
 pattern that meets each pair of chopper state and D at two output levels, and the toggle cycles
 are fitted for one charge in each direction and a common loss. `make chop-offset` runs four
 mismatch samples and the matched circuit at tt with the seeds of `int1_toggle_charge`, and
-`make chop-resolution` the known inputs. A sample takes one to two hours.
+`make chop-resolution` the known inputs. A sample takes more than two hours: samples 1 and 2,
+started side by side, had run for 117 minutes of processor time each without finishing when
+this was written, so no closed-loop reading at the 64-cycle period is recorded yet, and
+`make chop-resolution` has not been run.
 
 The check that the residual follows the period was run first, on the two samples of the first
 cut with a toggle every second cycle (the counter tapped after its first stage, in a patched
