@@ -336,8 +336,9 @@ bench or run that covers it. "CI" is the run named in the README's results.
      - bootsw put 2.11 V on its devices at ff_hot for 3.2 ns over four cycles.
      - The cause was the release of the cap's bottom plate on CKB. It is now released by an
        inverter on X once G has risen, and the cap is 0.27 pF for the compact wiring.
-     - The project's row ``bootsw_over`` (at most 0.5 ns an edge above 1.98 V, every corner);
-       0.45 ns at ff_hot and ff_rc_high. ``make switches`` on the current circuit: every switch
+     - The project's row ``bootsw_over`` (at most 0.5 ns an edge above 1.98 V, every corner),
+       0.45 ns at ff_hot and ff_rc_high, on one switch alone; in the whole modulator at 1.98 V
+       the bound fails after power-up. ``make switches`` on the current circuit: every switch
        conducts at ss_cold, bootsw at 466 ohm at worst.
    * - DR28
      - minor
@@ -465,3 +466,9 @@ bench or run that covers it. "CI" is the run named in the README's results.
      - Figures in the plan were out of date.
      - Taken from the last CI run.
      - The README's results table.
+   * - DR41
+     - minor
+     - The documents took ``bootsw_over``, judged on one switch alone, as a bound in the
+       modulator.
+     - The README, DR27 and the datasheet's held assumptions say where it holds.
+     - None: no bench judges device voltages in the whole modulator.

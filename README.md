@@ -425,8 +425,10 @@ not know `int1_settle_chop` yet (`signoff/pending`, crossings_rerun).
   against the specification's 0.1% and the project's 0.05%.
 - The whole modulator at 0.8 of full scale reads a ones density of 0.901 at ss_cold and ff_hot
   with no decision against int2, and the overload run returns to 0.750.
-- The chopper toggle's hold margin is at least 0.57 ns, and bootsw's devices stay above 1.98 V
-  for at most 0.45 ns an edge.
+- The chopper toggle's hold margin is at least 0.57 ns. bootsw's devices stay above 1.98 V for
+  at most 0.45 ns an edge on one switch alone (bootsw_stress). In the whole modulator at 1.98 V
+  that bound fails: in the first cycles after power-up XMK of int2's sampling switches stays
+  above 1.98 V from drain to source for most of phase 1.
 - The dual strong-arm trails the plain strong-arm by 0.008 ns to 0.099 ns at ff_hot_low, ss_hot,
   ff_rc_high and fs_cold, where the rows `quant_vs_plain_1mv` and `quant_vs_plain_10uv`, judged
   at ss_cold, would miss. This stands in `signoff/pending` (crossings_quant).

@@ -232,6 +232,9 @@ ring below (`make layout-png`).
   estimated wire loads.
 - The calibration logic's timing uses the kit's Liberty nearest the supply range (1.60 V and
   1.95 V, both at -40 C), 30 mV short of the 1.98 V end.
+- bootsw_over judges one bootstrapped switch alone. In the whole modulator at 1.98 V, XMK of
+  int2's sampling switches stays above 1.98 V from drain to source for most of phase 1 in the
+  first cycles after power-up.
 
 ## Open items
 
