@@ -466,9 +466,3 @@ bench or run that covers it. "CI" is the run named in the README's results.
      - Figures in the plan were out of date.
      - Taken from the last CI run.
      - The README's results table.
-   * - DR41
-     - minor
-     - The documents took ``bootsw_over``, judged on one switch alone, as a bound in the
-       modulator.
-     - The README, DR27 and the datasheet's held assumptions say where it holds.
-     - None: no bench judges device voltages in the whole modulator.
